@@ -1,0 +1,54 @@
+.subckt averaging_filter in avg pbias vdd vss
+
+* pseudo-resistor, each well on its own source
+xmra mid mid in in sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size keeps the load on in small
+xmrb mid mid avg avg sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdwa vss in sky130_fd_pr__model__parasitic__diode_pd2nw area=10.5 perim=13 $ well drawn 3.5 x 3 um
+xdwb vss avg sky130_fd_pr__model__parasitic__diode_pd2nw area=10.5 perim=13 $ well drawn 3.5 x 3 um
+
+* averaging capacitor, about 3 pF
+xca1 avg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=25
+xca2 avg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=25
+
+* tail, ten pbias units in series for about 2.7 nA
+xt1 vdd pbias t1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2 t1 pbias t2 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3 t2 pbias t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt4 t3 pbias t4 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt5 t4 pbias t5 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt6 t5 pbias t6 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt7 t6 pbias t7 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt8 t7 pbias t8 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt9 t8 pbias t9 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt10 t9 pbias tail vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair ratioed 8:1 in w/l, one unit on in against eight in series on avg, so the
+* follower sources the full tail upward but sinks only a ninth of it during a notch.
+* the single 50 um2 gate keeps in below 90 fF, at the cost of an offset sigma near 2 mV.
+* w=8 l=6.2 keeps both sides in weak inversion, and the unit length centres the systematic
+* offset of the stack over the corners. wells stay at vdd because a well on the tail would
+* couple the notch edge into avg.
+xpi1 dg in tail vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* feedback stack
+xpf1 f1 avg tail vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf2 f2 avg f1 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf3 f3 avg f2 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf4 f4 avg f3 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf5 f5 avg f4 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf6 f6 avg f5 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf7 f7 avg f6 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf8 avg avg f7 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ratioed mirror, two diode units against four in series
+* no cascode, so avg can go down to 0.1 V. the long output stack keeps the drain-voltage
+* error small, and the wide diode holds dg near 0.25 V so the input unit stays saturated.
+* the 256 um2 diode keeps the mirror share of the offset below that of the input unit
+xnd1 dg dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnd2 dg dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xno1 avg dg m1 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xno2 m1 dg m2 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xno3 m2 dg m3 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xno4 m3 dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+.ends averaging_filter

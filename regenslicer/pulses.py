@@ -1,0 +1,117 @@
+"""Pulse counting on dout against the carrier notches of a pattern or notch bench.
+
+The record holds the bench's modulation (1 for full carrier, 1 - depth inside a notch) and dout. A notch
+is recovered when exactly one dout pulse rises between its start and 2 us after its end; every other pulse
+is extra. Counting starts at 10 us, where dout must be low: a dout still high there counts as one extra pulse.
+"""
+
+import argparse
+import os
+import sys
+
+from .records import RecordError, crossings, read, value_at
+
+COUNT_FROM = 10e-6
+GRACE = 2e-6
+
+
+def notches(time, modulation):
+    """(start, end) of each notch, at the midpoints of its edges."""
+    deepest = min(modulation)
+    if deepest > 0.99:
+        return []
+    level = 1 - (1 - deepest) / 2
+    starts, ends = crossings(time, modulation, level, -1), crossings(time, modulation, level, +1)
+    if len(ends) < len(starts):
+        raise RecordError("the record ends inside a notch")
+    if len(ends) > len(starts) or any(end <= start for start, end in zip(starts, ends)):
+        raise RecordError("the record starts inside a notch")
+    return list(zip(starts, ends))
+
+
+def pulses(time, dout, vdd, start=COUNT_FROM):
+    """(rise, fall) of each dout pulse after start; fall is None for a pulse still high at the end.
+
+    A dout already high at start gives a pulse whose rise is start itself.
+    """
+    level = vdd / 2
+    if time[0] > start or time[-1] <= start:
+        raise RecordError(f"the record ({time[0]:g} to {time[-1]:g} s) does not span the counting start {start:g} s")
+    rises = [when for when in crossings(time, dout, level, +1) if when > start]
+    falls = [when for when in crossings(time, dout, level, -1) if when > start]
+    if value_at(time, dout, start) > level:
+        rises.insert(0, start)
+    found = []
+    for rise in rises:
+        fall = next((when for when in falls if when > rise), None)
+        found.append((rise, fall))
+    return found
+
+
+def score(notch_list, pulse_list, grace=GRACE):
+    """(missed, extra): notches without exactly one pulse rising in their window, and pulses matched to none."""
+    matched, missed = set(), 0
+    for start, end in notch_list:
+        inside = [index for index, (rise, _) in enumerate(pulse_list) if start <= rise <= end + grace]
+        if len(inside) == 1:
+            matched.add(inside[0])
+        else:
+            missed += 1
+    return missed, len(pulse_list) - len(matched)
+
+
+def pattern_errors(record, vdd, expected=5):
+    """(notches, missed, extra) of a pattern record that must hold the given number of notches."""
+    data = read(record, ["mod", "dout"])
+    found = notches(data["time"], data["mod"])
+    if len(found) != expected:
+        raise RecordError(f"{record}: {len(found)} notches where the pattern has {expected}")
+    if data["time"][-1] < found[-1][1] + GRACE:
+        raise RecordError(f"{record}: the record ends before the last notch's window")
+    missed, extra = score(found, pulses(data["time"], data["dout"], vdd))
+    return len(found), missed, extra
+
+
+def notch_width(record, vdd):
+    """Width of the one pulse in the record's one notch window, in seconds; 0 where there is no pulse."""
+    data = read(record, ["mod", "dout"])
+    found = notches(data["time"], data["mod"])
+    if len(found) != 1:
+        raise RecordError(f"{record}: {len(found)} notches where the notch bench has one")
+    start, end = found[0]
+    if data["time"][-1] < end + GRACE:
+        raise RecordError(f"{record}: the record ends before the notch's window")
+    inside = [pulse for pulse in pulses(data["time"], data["dout"], vdd) if start <= pulse[0] <= end + GRACE]
+    if not inside:
+        return 0.0, 0
+    rise, fall = inside[0]
+    if fall is None:
+        raise RecordError(f"{record}: dout is still high at the end of the record")
+    return fall - rise, len(inside)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m regenslicer.pulses", description=__doc__.split("\n")[0])
+    parser.add_argument("kind", choices=["pattern", "notch"])
+    parser.add_argument("record")
+    parser.add_argument("--notches", type=int, default=5, help="notches in the pattern")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    if not args.vdd > 0:
+        print("error: the supply is unknown; give --vdd or set SIGNOFF_VDD", file=sys.stderr)
+        return 2
+    try:
+        if args.kind == "pattern":
+            count, missed, extra = pattern_errors(args.record, args.vdd, args.notches)
+            print(f"notches = {count}\nmissed = {missed}\nextra = {extra}\nbit_errors = {missed + extra}")
+        else:
+            width, count = notch_width(args.record, args.vdd)
+            print(f"notch_pulses = {count}\nwidth_us = {width * 1e6:.4f}")
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

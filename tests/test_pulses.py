@@ -1,0 +1,81 @@
+from pathlib import Path
+
+import pytest
+
+from regenslicer import pulses
+from regenslicer.records import RecordError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def errors(name):
+    return pulses.pattern_errors(CASES / name, 1.8)
+
+
+def test_clean_pattern_has_no_error():
+    assert errors("pattern_clean.dat") == (5, 0, 0)
+
+
+def test_full_depth_pattern_finds_the_same_notches():
+    assert errors("pattern_full_depth.dat") == (5, 0, 0)
+
+
+def test_missed_notch():
+    assert errors("pattern_missed.dat") == (5, 1, 0)
+
+
+def test_extra_pulse_between_notches():
+    assert errors("pattern_extra.dat") == (5, 0, 1)
+
+
+def test_two_pulses_in_one_notch_miss_it_and_both_are_extra():
+    assert errors("pattern_double.dat") == (5, 1, 2)
+
+
+def test_pulse_past_the_window_is_extra_and_the_notch_missed():
+    assert errors("pattern_late_pulse.dat") == (5, 1, 1)
+
+
+def test_dout_high_before_counting_starts_is_ignored():
+    assert errors("pattern_start_high.dat") == (5, 0, 0)
+
+
+def test_dout_high_where_counting_starts_is_an_extra_pulse():
+    assert errors("pattern_high_at_count_start.dat") == (5, 0, 1)
+
+
+def test_notch_positions_and_widths():
+    data = pulses.read(CASES / "pattern_clean.dat", ["mod", "dout"])
+    found = pulses.notches(data["time"], data["mod"])
+    widths = [round((end - start) * 1e6, 3) for start, end in found]
+    starts = [round(start * 1e6, 3) for start, _ in found]
+    assert starts == [20.0, 52.0, 68.0, 116.0, 132.0]
+    assert widths == [3.0, 10.0, 2.0, 6.0, 10.0]
+
+
+def test_notch_width():
+    width, count = pulses.notch_width(CASES / "notch_3us.dat", 1.8)
+    assert count == 1
+    assert width == pytest.approx(2.6e-6, abs=5e-9)
+
+
+def test_notch_without_pulse_is_zero_width():
+    assert pulses.notch_width(CASES / "notch_no_pulse.dat", 1.8) == (0.0, 0)
+
+
+@pytest.mark.parametrize("name", ["pattern_truncated.dat", "pattern_wrong_header.dat", "missing.dat"])
+def test_bad_record_fails(name):
+    with pytest.raises(RecordError):
+        errors(name)
+
+
+def test_command_line(capsys):
+    assert pulses.main(["pattern", str(CASES / "pattern_missed.dat"), "--vdd", "1.8"]) == 0
+    assert "bit_errors = 1" in capsys.readouterr().out
+
+
+def test_command_line_fails_on_a_truncated_record(capsys):
+    assert pulses.main(["pattern", str(CASES / "pattern_truncated.dat"), "--vdd", "1.8"]) == 1
+    captured = capsys.readouterr()
+    assert "bit_errors" not in captured.out
+    assert "error:" in captured.err
