@@ -22,8 +22,8 @@ cenv env 0 0.34p
 .control
 save v(env_sel) v(avg)
 
-* dc against env_sel
-dc venv 0.15 0.9 0.25
+* dc against env_sel, in small steps so each point starts near its solution
+dc venv 0.15 0.9 0.05
 let offset = abs(v(avg)-v(env_sel))
 let dc_offset_mv = vecmax(offset)*1000
 print dc_offset_mv

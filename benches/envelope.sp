@@ -1,4 +1,4 @@
-envelope bench: detector level and the current its d2 well draws from vdd, with the next stages as load
+envelope bench: detector level and its current from vdd, with the next stages as load
 .include ../circuit/regenslicer.spice
 .include carrier.spice
 
@@ -33,7 +33,7 @@ meas tran well_current avg i(vdetector) from=16u to=19.98230u
 let rf_peak_mv = rf_peak*1000
 let env_mv = env_level*1000
 let ripple_mv = ripple*1000
-let d2_well_na = -well_current*1e9
+let d2_well_na = 0 - well_current*1e9
 print rf_peak_mv env_mv ripple_mv d2_well_na
 .endc
 .end

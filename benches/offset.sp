@@ -1,6 +1,6 @@
 offset bench: the ramp for the mismatch sample, then again without mismatch
 .include ../circuit/regenslicer.spice
-.include output_load.spice
+.include test_load.spice
 
 .param vavg=0.7
 

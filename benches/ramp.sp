@@ -1,6 +1,6 @@
 ramp bench: test mode, no carrier, tin from vavg + 50 mV down to vavg - 150 mV and back at 1 mV/us
 .include ../circuit/regenslicer.spice
-.include output_load.spice
+.include test_load.spice
 
 .param vavg=0.65
 

@@ -10,7 +10,7 @@ xdwb vss avg sky130_fd_pr__model__parasitic__diode_pd2nw area=10.5 perim=13 $ we
 xca1 avg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 xca2 avg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 
-* tail, ten pbias units in series for about 2.7 nA
+* tail, eight pbias units in series for about 2 nA at ss_cold
 xt1 vdd pbias t1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2 t1 pbias t2 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt3 t2 pbias t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,9 +18,7 @@ xt4 t3 pbias t4 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58
 xt5 t4 pbias t5 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt6 t5 pbias t6 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt7 t6 pbias t7 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt8 t7 pbias t8 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt9 t8 pbias t9 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt10 t9 pbias tail vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt8 t7 pbias tail vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair ratioed 8:1 in w/l, one unit on in against eight in series on avg, so the
 * follower sources the full tail upward but sinks only a ninth of it during a notch.

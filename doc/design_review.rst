@@ -20,9 +20,10 @@ severity, the fix, and the test or run that covers it.
        forward-biases the drain junction, which clamps the doubler near 0.35 to 0.43 V; in an isolated
        p-well that junction is also the emitter of a vertical npn fed from vdd.
      - serious
-     - The series diode sits in an isolated p-well tied to its anode, the pumped node, with the deep n-well
-       on vdd. The schematic carries the p-well and deep n-well diodes and three vertical npn units, so
-       their current from vdd is simulated. The clamp diode stays in the substrate.
+     - The series diode sits in the substrate with its bulk at vss, 20 um wide against the body effect of
+       env. The isolated p-well was built first, with its p-well and deep n-well diodes and three vertical
+       npn units in the schematic, and was dropped after env drifted up to 1 V with no carrier (see the
+       design notes). The clamp diode stays in the substrate.
      - rows envelope_level and envelope_well of the envelope bench, at 0.5 and 0.7 V peak, three corners
    * - R2
      - The pseudo-resistor alone cannot set the average: below about 0.8 V it conducts only through its
