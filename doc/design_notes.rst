@@ -10,7 +10,8 @@ Envelope level of the MOS doubler
 The doubler was planned to give env of at least 0.45 V at 0.5 V peak, which needs a drop of no more than
 about 0.28 V per diode. A diode-connected nfet_01v8_lvt drops 0.35 to 0.4 V at the peak currents that
 replace the bleed charge in the short conduction angle of each cycle, so env came out far lower. The
-envelope bench at 0.5 V peak gave these levels:
+envelope bench at 0.5 V peak gave these levels on the schematic (runs/envelope_level.md holds the
+commands and every figure):
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +22,20 @@ envelope bench at 0.5 V peak gave these levels:
      - ff_hot
    * - series diode in an isolated p-well tied to the pumped node, 10 um
      - 189 mV
-     - about 600 mV, in the drifted state of the next note
-     - not run
+     - 605 mV, in the drifted state of the next note
+     - 468 mV
    * - series diode in the substrate, 20 um
      - 220 mV
      - 109 mV
      - 379 mV
+   * - both diodes twice as wide, series diode in the substrate
+     - 237 mV
+     - 122 mV
+     - 399 mV
+
+The third attempt raises the ripple toward the hysteresis for 13 mV more envelope, so the second is in
+use. Reaching 450 mV at ss_cold would need diodes over a hundred times wider, so the row is recorded as
+out of reach with these devices.
 
 The bleed was cut to three reference units (about 60 nA) and the hold capacitor to 0.34 pF so that env
 still falls fast enough at the start of a 30% notch. At 0.7 V peak env is 558 mV at tt. The slicer works
@@ -88,3 +97,29 @@ Averaging windows of junction currents
 Means of the detector's currents taken over windows that end mid-cycle were dominated by the junction
 charging currents of the last partial carrier cycle, and showed microamps where nanoamps flow. Every
 averaging window in the benches spans a whole number of 73.75 ns carrier cycles.
+
+Settling of the average at ss_cold
+----------------------------------
+
+With a tail of ten pbias units in series the follower slewed at 0.54 mV/us at ss_cold, took 1.5 ms of the
+2 ms to cross the 0.8 V step, and ended 16.4 mV from env_sel against the 10 mV allowed. Eight units in
+series raise the tail by a quarter. The error is now 6.4 mV at ss_cold, and the notch train moves avg by
+6.8 mV at ff_hot, where the larger sink current during a notch costs the most.
+
+Large steps in the averager's DC sweep
+--------------------------------------
+
+With gmin at 1e-15 and the DC sweep in 0.25 V steps, one point at tt converged to a state 98 mV off,
+although a sweep in 0.05 V steps over the same range is within 2.5 mV everywhere. The bench sweeps in
+0.05 V steps, so each point starts from a solution close to its own.
+
+Pulse width at 0.7 V peak and full depth
+----------------------------------------
+
+The 3 us notch at 0.7 V peak and 100% depth gives 3.99 us at tt, against the 4 us limit, while 30% depth
+at 0.5 V gives 2.87 to 3.46 us. After a full-depth notch the carrier returns with the tank's time
+constant, and env has to come back to within about 39 mV of its idle level (the rising trip, avg less the
+offset plus half the hysteresis) before the comparator releases, with only 20 to 30 mV of overdrive. The
+comparator then takes about 1.1 us. Shorter latch loads (l = 4.2 and 2.1 um instead of 8.4) were tried at
+tt and did not help: the width went to 4.00 and 4.09 us, and the largest offset sample to 12.6 and
+19.6 mV. The loads stay at 8.4 um, and the margin has to be watched once the blocks are extracted.

@@ -90,9 +90,29 @@ def notch_width(record, vdd):
     return fall - rise, len(inside)
 
 
+def recovered_bits(record, vdd, bits=8, period=16e-6):
+    """Bits sent and read back, one per period from the first notch: 1 where a notch starts or a pulse rises.
+
+    The slots open GRACE before each bit, so a notch that starts exactly on a bit boundary is not lost to rounding.
+    """
+    data = read(record, ["mod", "dout"])
+    found = notches(data["time"], data["mod"])
+    if not found:
+        raise RecordError(f"{record}: no notch to start the frame")
+    first = found[0][0] - GRACE
+    if data["time"][-1] < first + bits * period:
+        raise RecordError(f"{record}: the record ends inside the frame")
+    rises = [rise for rise, _ in pulses(data["time"], data["dout"], vdd)]
+    sent = "".join("1" if any(first + slot * period <= start < first + (slot + 1) * period for start, _ in found) else "0"
+                   for slot in range(bits))
+    read_back = "".join("1" if any(first + slot * period <= rise < first + (slot + 1) * period for rise in rises) else "0"
+                        for slot in range(bits))
+    return sent, read_back
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m regenslicer.pulses", description=__doc__.split("\n")[0])
-    parser.add_argument("kind", choices=["pattern", "notch"])
+    parser.add_argument("kind", choices=["pattern", "notch", "bits"])
     parser.add_argument("record")
     parser.add_argument("--notches", type=int, default=5, help="notches in the pattern")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -104,6 +124,9 @@ def main(argv=None):
         if args.kind == "pattern":
             count, missed, extra = pattern_errors(args.record, args.vdd, args.notches)
             print(f"notches = {count}\nmissed = {missed}\nextra = {extra}\nbit_errors = {missed + extra}")
+        elif args.kind == "bits":
+            sent, read_back = recovered_bits(args.record, args.vdd)
+            print(f"sent {sent}, recovered {read_back}")
         else:
             width, count = notch_width(args.record, args.vdd)
             print(f"notch_pulses = {count}\nwidth_us = {width * 1e6:.4f}")

@@ -79,3 +79,14 @@ def test_command_line_fails_on_a_truncated_record(capsys):
     captured = capsys.readouterr()
     assert "bit_errors" not in captured.out
     assert "error:" in captured.err
+
+
+def test_recovered_bits():
+    assert pulses.recovered_bits(CASES / "pattern_clean.dat", 1.8) == ("10110011", "10110011")
+    assert pulses.recovered_bits(CASES / "pattern_missed.dat", 1.8) == ("10110011", "10100011")
+    assert pulses.recovered_bits(CASES / "pattern_extra.dat", 1.8) == ("10110011", "11110011")
+
+
+def test_recovered_bits_fail_on_a_truncated_record():
+    with pytest.raises(RecordError):
+        pulses.recovered_bits(CASES / "pattern_truncated.dat", 1.8)

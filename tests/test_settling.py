@@ -31,7 +31,7 @@ def test_last_excursion_counts_whichever_is_larger():
 
 @pytest.mark.parametrize("name", ["startup_never.dat", "startup_elsewhere.dat"])
 def test_a_reference_that_never_reaches_the_live_state_fails(name, capsys):
-    with pytest.raises(RecordError):
+    with pytest.raises(RecordError, match="never settled"):
         settle(name)
     assert settling.main([str(CASES / name), "--ramp-end", str(RAMP_END)]) == 1
     assert "settle_us" not in capsys.readouterr().out

@@ -1,0 +1,84 @@
+# regenslicer
+
+regenslicer is a nanopower ASK demodulator hard macro for a battery-free 13.56 MHz tag on SKY130. It
+rectifies the coil voltage into an envelope, compares the envelope with its own running average less a
+designed offset, and drives a data bit that is high while the carrier is notched. The threshold follows
+the coupling, so an unmodulated carrier never crosses it. The macro draws about 0.7 uW from 1.8 V.
+
+```
+                  env              env_sel
+ rf --> envelope_detector --> test_mux --+----------------------> comparator --> dout
+              ^ nbias         ^  ^  |    |                        inp  ^ inn   ^ pbias
+              |            test tin |    +--> averaging_filter --------+       |
+              |                     |            ^ pbias  avg |                |
+              |     tavg <----------+---- (avg, test mode) ---+                |
+              |                                                                |
+        beta_reference -------------------------------------------- pbias ----+
+```
+
+The envelope detector is a Dickson doubler of diode-connected nfet_01v8_lvt and MIM capacitors with a
+bleed sink mirrored from the reference. The averaging filter is a back-to-back pfet_01v8 pseudo-resistor
+into about 3 pF, with a nanoamp tracking follower in parallel that sets its time constant. The comparator
+has a pfet_01v8_lvt input pair whose average-side device is four times wider, which places the falling
+trip point about 75 mV below the average, and cross-coupled loads that add about 30 mV of hysteresis. A
+beta-multiplier reference on res_high_po biases every block, and a transmission-gate test multiplexer lets
+a tester force the average and ramp the comparator input.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf | input | coil node, 0.5 to 0.7 V peak at 13.56 MHz |
+| dout | output | data, high while a notch is detected, drives one sky130_fd_sc_hd flip-flop input |
+| test | input | static test select, high for test mode |
+| tin | input | tester's DC ramp, routed to the comparator's envelope input in test mode |
+| tavg | inout | average node, forced by the tester in test mode |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground and substrate |
+
+## Results
+
+The figures below are from the schematic, with estimated wire loads and junction areas, and come from
+`signoff run signoff/regenslicer.toml` of RESULTS_RUN. No block is drawn yet, so no figure is from an
+extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and
+capacitance) and ff_hot (1.98 V, 70 C, low resistance and capacitance).
+
+RESULTS_TABLE
+
+The open items, each with its reason, are in signoff/pending, which CI prints.
+
+## Getting started
+
+The project needs ngspice, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and `signoff`, the
+sign-off command of this machine. On a fresh machine with those tools:
+
+```
+git clone <this repository> regenslicer && cd regenslicer
+bash .ci/run
+```
+
+`.ci/run` installs the Python packages of requirements.txt, checks that the tools are on PATH, and runs
+`make check`, which is the test command: pytest on the product code, then `signoff run` on every
+configuration in signoff/. The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Make targets
+
+| Target | Runs |
+|---|---|
+| make pattern | the pattern bench at tt, 0.5 V peak and 30% depth, printing the recovered pulses and writing doc/pattern_tt.png |
+| make check | pytest, then `signoff run` on every configuration in signoff/ |
+| make sim BENCH=ramp CORNER=ss_cold AT="vavg=0.4" | one bench at one corner, with any bench parameters |
+| make cases | regenerates the synthetic records in tests/cases/ from tests/cases/make_cases.py |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | one hand-written subcircuit per block, and the top level regenslicer.spice |
+| benches/ | ngspice decks of every row, with the carrier, pad and output-load fragments |
+| regenslicer/ | the pulse counter, the ramp-record procedure and the settling measure, run as the benches' post scripts |
+| tests/ | pytest of the product code, with its synthetic records in tests/cases/ |
+| signoff/ | the configuration, the copy of the locked limits, and the open items |
+| doc/ | the design review, the design notes and the plots |
+| runs/ | wall times of the benches and of CI, with the commands that made them |
