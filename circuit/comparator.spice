@@ -9,14 +9,17 @@ xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ratioed input pair, four units on inn
+* ratioed input pair, five units on inn
 * the unit area of 25.6 um2 keeps the random offset under 4 mv, and w/l = 10 holds the pair
-* in weak inversion, where the built-in offset is n ut ln(4 x 4/3)
+* in weak inversion, where the built-in offset is n ut ln(5 x 4/3). a fifth unit
+* rather than four moves the rising trip away from the idle envelope, which shortens the pulse
+* after a full-depth notch
 xinp  left  inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinn1 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinn2 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinn3 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinn4 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinn5 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * latch loads
 * the cross-coupled devices are 4/3 as wide as the diodes, which sets the hysteresis.

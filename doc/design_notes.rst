@@ -10,7 +10,7 @@ Envelope level of the MOS doubler
 The doubler was planned to give env of at least 0.45 V at 0.5 V peak, which needs a drop of no more than
 about 0.28 V per diode. A diode-connected nfet_01v8_lvt drops 0.35 to 0.4 V at the peak currents that
 replace the bleed charge in the short conduction angle of each cycle, so env came out far lower. The
-envelope bench at 0.5 V peak gave these levels on the schematic (runs/envelope_level.md holds the
+envelope bench at 0.5 V peak gave these levels on the schematic (runs/envelope_level/ holds the
 commands and every figure):
 
 .. list-table::
@@ -87,8 +87,9 @@ Comparator delay
 ----------------
 
 The plan allowed 0.3 us from the envelope crossing to dout. With a 140 nA tail and long latch loads the
-comparator takes 0.57 us on the falling edge and 0.93 us on the rising edge at tt. The difference
-lengthens the pulse of a 3 us notch to about 3.45 us at tt, within the pulse_width limit of 2 to 4 us. The
+comparator with four inn units took 0.57 us on the falling edge and 0.93 us on the rising edge at tt. The
+difference lengthened the pulse of a 3 us notch at 0.5 V and 30% depth to about 3.45 us at tt, within
+the pulse_width limit of 2 to 4 us. The
 delay is kept, and the model will carry it.
 
 Averaging windows of junction currents
@@ -116,10 +117,12 @@ although a sweep in 0.05 V steps over the same range is within 2.5 mV everywhere
 Pulse width at 0.7 V peak and full depth
 ----------------------------------------
 
-The 3 us notch at 0.7 V peak and 100% depth gives 3.99 us at tt, against the 4 us limit, while 30% depth
-at 0.5 V gives 2.87 to 3.46 us. After a full-depth notch the carrier returns with the tank's time
-constant, and env has to come back to within about 39 mV of its idle level (the rising trip, avg less the
-offset plus half the hysteresis) before the comparator releases, with only 20 to 30 mV of overdrive. The
-comparator then takes about 1.1 us. Shorter latch loads (l = 4.2 and 2.1 um instead of 8.4) were tried at
-tt and did not help: the width went to 4.00 and 4.09 us, and the largest offset sample to 12.6 and
-19.6 mV. The loads stay at 8.4 um, and the margin has to be watched once the blocks are extracted.
+With four inn units the 3 us notch at 0.7 V peak and 100% depth gave 3.99 us at tt, against the 4 us
+limit, while 30% depth at 0.5 V gave 2.86 us at ss_cold. After a full-depth notch the carrier returns with
+the tank's time constant, and env has to come back to within about 39 mV of its idle level (the rising
+trip, avg less the offset plus half the hysteresis) before the comparator releases, with only 20 to 30 mV
+of overdrive. The comparator then takes about 1.1 us. Shorter latch loads (l = 4.2 and 2.1 um instead of
+8.4) were tried at tt and did not help: the width went to 4.00 and 4.09 us, and the largest offset sample
+to 12.6 and 19.6 mV. A fifth inn unit raises the offset by n UT ln(5/4), about 8 mV, which moves the
+rising trip further from the idle envelope. The widths now span 2.37 us (ss_cold, 0.5 V, 30%) to 3.73 us
+(tt, 0.7 V, 100%), and the falling trip lies 82 to 89 mV below the forced average over the three corners.

@@ -19,8 +19,8 @@ the coupling, so an unmodulated carrier never crosses it. The macro draws about 
 The envelope detector is a Dickson doubler of diode-connected nfet_01v8_lvt and MIM capacitors with a
 bleed sink mirrored from the reference. The averaging filter is a back-to-back pfet_01v8 pseudo-resistor
 into about 3 pF, with a nanoamp tracking follower in parallel that sets its time constant. The comparator
-has a pfet_01v8_lvt input pair whose average-side device is four times wider, which places the falling
-trip point about 75 mV below the average, and cross-coupled loads that add about 30 mV of hysteresis. A
+has a pfet_01v8_lvt input pair whose average-side device is five times wider, which places the falling
+trip point about 84 mV below the average, and cross-coupled loads that add about 30 mV of hysteresis. A
 beta-multiplier reference on res_high_po biases every block, and a transmission-gate test multiplexer lets
 a tester force the average and ramp the comparator input.
 
@@ -38,12 +38,38 @@ a tester force the average and ramp the comparator input.
 
 ## Results
 
-The figures below are from the schematic, with estimated wire loads and junction areas, and come from
-`signoff run signoff/regenslicer.toml` of RESULTS_RUN. No block is drawn yet, so no figure is from an
+The figures below are from the schematic, with estimated wire loads and junction areas, and come from the
+run of `signoff run signoff/regenslicer.toml` on 2026-12-24 whose verdict was SIGNOFF OPEN, the same
+run that CI makes (runs/ci.md). No block is drawn yet, so no figure is from an
 extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and
 capacitance) and ff_hot (1.98 V, 70 C, low resistance and capacitance).
 
-RESULTS_TABLE
+| Row | Limit | Measured (worst first) | Where | Status |
+|---|---|---|---|---|
+| function_tt, pattern at tt | 0 bit errors | 0 | tt, 0.5 and 0.7 V, 30% and 100% | met |
+| pattern_weak | 0 bit errors | 0 | three corners, 0.5 V, 30% | met |
+| pattern_strong | 0 bit errors | 0 | three corners, 0.7 V, 100% | met |
+| pulse_width, 3 us notch | 2 to 4 us | 3.73 us, least 2.37 us | tt 0.7 V 100%, ss_cold 0.5 V 30% | met |
+| trip_fall | 40 to 100 mV | 89.1 mV, least 82.2 mV | ff_hot 0.9 V, ss_cold 0.4 V | met |
+| hysteresis | 15 to 45 mV | 36.2 mV, least 25.0 mV | ss_cold 0.9 V, ff_hot 0.4 V | met |
+| random_offset, every sample | at most 20 mV | 10.1 mV | tt, 30 samples | met |
+| quiescent_power | at most 2.0 uW | 0.707 uW | tt | met |
+| startup, reference settling | at most 50 us | 2.18 us | ss_cold | met |
+| reference_current (stretch) | 60 to 160 nA | 82.5 to 128.5 nA | ss_cold, ff_hot | met |
+| model_agreement | at most 0.3 us | not measured | | open, no model yet |
+| model_ber (stretch) | below 1e-3 | not measured | | open, no model yet |
+| carrier_weak, bench's rf peak | 490 to 510 mV | 500.5 to 500.6 mV | three corners | met |
+| carrier_strong, bench's rf peak | 686 to 714 mV | 700.8 to 700.9 mV | three corners | met |
+| envelope_level at 0.5 V peak | at least 450 mV | 108.8 mV, up to 378.9 mV | ss_cold, ff_hot | missed, out of reach with these diodes |
+| envelope_well | at most 1 nA | 0 nA | three corners | met |
+| average_dc | at most 5 mV | 3.54 mV | ss_cold | met |
+| average_settling, 2 ms after a step | at most 10 mV | 6.73 mV | ss_cold | met |
+| average_train | at most 10 mV | 6.93 mV | ff_hot | met |
+| follower_margin | at least 60 deg | 89.2 deg | ff_hot | met |
+| follower_offset, sigma | at most 2 mV | 1.51 mV | tt, 30 samples | met |
+
+The first twelve rows are the specification's, and the rest are the project's own rows from the design
+review.
 
 The open items, each with its reason, are in signoff/pending, which CI prints.
 
