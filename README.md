@@ -73,6 +73,11 @@ review.
 
 The open items, each with its reason, are in signoff/pending, which CI prints.
 
+![rf, env, avg and dout of the pattern bench at tt](doc/pattern_tt.png)
+
+The plot above is the pattern bench at tt, 0.5 V peak and 30% depth, on the schematic, written by
+`make pattern`.
+
 ## Getting started
 
 The project needs ngspice, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and `signoff`, the
@@ -92,7 +97,7 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 
 | Target | Runs |
 |---|---|
-| make pattern | the pattern bench at tt, 0.5 V peak and 30% depth, printing the recovered pulses and writing doc/pattern_tt.png |
+| make pattern | the pattern bench at tt, 0.5 V peak and 30% depth, printing the sent and recovered bits and writing doc/pattern_tt.png |
 | make check | pytest, then `signoff run` on every configuration in signoff/ |
 | make sim BENCH=ramp CORNER=ss_cold AT="vavg=0.4" | one bench at one corner, with any bench parameters |
 | make cases | regenerates the synthetic records in tests/cases/ from tests/cases/make_cases.py |
@@ -107,4 +112,4 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | tests/ | pytest of the product code, with its synthetic records in tests/cases/ |
 | signoff/ | the configuration, the copy of the locked limits, and the open items |
 | doc/ | the design review, the design notes and the plots |
-| runs/ | wall times of the benches and of CI, with the commands that made them |
+| runs/ | wall times of the benches and of CI, and the recorded attempts on the envelope level, with the commands that made them |
