@@ -10,7 +10,7 @@ xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ratioed input pair, five units on inn
-* the unit area of 25.6 um2 keeps the random offset under 4 mv, and w/l = 10 holds the pair
+* the unit area of 25.6 um2 sets a random offset sigma near 4 mv, and w/l = 10 holds the pair
 * in weak inversion, where the built-in offset is n ut ln(5 x 4/3). a fifth unit
 * rather than four moves the rising trip away from the idle envelope, which shortens the pulse
 * after a full-depth notch

@@ -5,10 +5,11 @@
 xc1 pump rf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, keeps the pumped swing within 5% of rf
 
 * clamp diode in the substrate
-xd1 vss vss pump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, 0.3 v clamp at 1 ua peak; wider only adds pump capacitance
+xd1 vss vss pump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low clamp drop; wider only adds pump capacitance
 
 * series diode in the substrate, bulk at vss: no well, so no junction of it faces vdd or env
-* the isolated p-well was tried first; its vertical npn drifted pump and env up to 1 v with no carrier
+* the isolated p-well was tried first; with its well diodes and vertical npn in the schematic, pump and
+* env drifted up to 1 v with no carrier
 xd2 pump pump env vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um against the body effect of env; wider only couples more pump into env
 
 * hold capacitor

@@ -47,7 +47,7 @@ Deep n-well series diode drifting up with no carrier
 
 With the series diode in an isolated p-well on the pumped node, the p-well diode, the deep n-well diode and
 three npn_05v5 units in the schematic, the ramp bench (test mode, no carrier) stopped at about 52 us with
-'timestep too small' at every forced average. The pumped node had grown from microvolts to 1.4 V, with an
+'timestep too small' between 52 and 60 us at every forced average. The pumped node had grown from microvolts to 1.4 V, with an
 e-folding time of about 3 us, and env had followed it to 1 V. At ss_cold with a 0.5 V carrier the same
 detector sat with the pumped node near 0.57 V and env near 0.6 V, the clamp never conducted, and the
 pattern lost every pulse. In a copy with the three npn units removed the drift did not appear, and with
@@ -61,36 +61,36 @@ Asymmetric follower in the averaging filter
 The first follower was symmetric and sank as much current during a notch as it sourced, so each notch of
 the train pulled avg down at the full slew rate. The input pair was made ratioed 8:1, one unit on the filter input against eight in
 series on avg, so the follower sinks only a ninth of its tail during a notch and sources the whole tail
-upward. The train shift is 4.2 mV at tt.
+upward. The train shift is 4.9 mV at tt in the last sign-off run.
 
 Input capacitance of the averaging filter
 -----------------------------------------
 
 The follower's input gate hangs on env_sel, and a large one loads the hold capacitor and slows the
-envelope. A single input unit of 50 um2 keeps the load below 90 fF, which leaves an offset sigma of
-1.93 mV against the 2 mV allowed (30 samples at tt).
+envelope. A single input unit of 50 um2 keeps the load on env_sel small, which leaves an offset sigma of
+1.51 mV against the 2 mV allowed (30 samples at tt, last sign-off run).
 
 Headroom of the follower's mirror
 ---------------------------------
 
-A cascoded nmos mirror took too much headroom for avg to follow the lowest envelope levels. The mirror is a plain long stack of nfet_01v8_lvt units with a wide diode, so avg can go down to about
-0.1 V while the input unit stays saturated.
+A cascoded nmos mirror took too much headroom for avg to follow the lowest envelope levels. The mirror is a plain long stack of nfet_01v8_lvt units with a wide diode. At 0.15 V, the bottom of the
+averager bench's DC sweep, avg is within 2.5 mV of env_sel at tt.
 
 Minimum length of pfet_01v8_lvt
 -------------------------------
 
-The test multiplexer's pfet_01v8_lvt switches were first drawn at l = 0.15 um, where the kit has no model
+The test multiplexer's pfet_01v8_lvt switches were first written with l = 0.15 um, where the kit has no model
 bin and ngspice stops with 'could not find a valid modelname'. The kit's shortest pfet_01v8_lvt is
 0.35 um, which every pmos switch now uses.
 
 Comparator delay
 ----------------
 
-The plan allowed 0.3 us from the envelope crossing to dout. With a 140 nA tail and long latch loads the
+The plan allowed 0.3 us from the envelope crossing to dout at 20 mV overdrive. With a 140 nA tail and long
+latch loads, a block bench of the comparator alone (not kept in the repository) showed that the
 comparator with four inn units took 0.57 us on the falling edge and 0.93 us on the rising edge at tt. The
 difference lengthened the pulse of a 3 us notch at 0.5 V and 30% depth to about 3.45 us at tt, within
-the pulse_width limit of 2 to 4 us. The
-delay is kept, and the model will carry it.
+the pulse_width limit of 2 to 4 us. The delay is kept, and the model will carry it.
 
 Averaging windows of junction currents
 --------------------------------------

@@ -1,7 +1,7 @@
 # Bench wall times
 
 One run of each bench at tt on the schematic, from `signoff sim` in the project root on this machine's
-8 cores, each run alone. The offset and follower benches run their 30 mismatch samples with -j 8.
+8 cores, each run alone, with the comparator's four inn units of the commit before the fifth was added. The offset and follower benches run their 30 mismatch samples with -j 8.
 
 | Bench | Wall time (s) | Command |
 |---|---|---|
