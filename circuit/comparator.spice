@@ -1,7 +1,7 @@
 .subckt comparator inp inn out pbias vdd vss
 
-* tail from seven bias units
-xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail, seven bias units
+xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 140 na, sized with the sinks for a delay near 1 us
 xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -10,35 +10,79 @@ xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ratioed input pair, five units on inn
-* the unit area of 25.6 um2 sets a random offset sigma near 4 mv, and w/l = 10 holds the pair
-* in weak inversion, where the built-in offset is n ut ln(5 x 4/3). a fifth unit
-* rather than four moves the rising trip away from the idle envelope, which shortens the pulse
-* after a full-depth notch
-xinp  left  inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinn1 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinn2 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinn3 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinn4 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinn5 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* each unit is 25.6 um2 for an offset share near 2 mv, at w/l = 10 so the pair stays in weak
+* inversion and the built-in offset is n ut ln 5. the pair's drains sit on the folding nodes,
+* about 0.15 v, so inp stays saturated with its gate at 0 v
+xinp  foldl inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinn1 foldr inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinn2 foldr inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinn3 foldr inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinn4 foldr inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinn5 foldr inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* latch loads
-* the cross-coupled devices are 4/3 as wide as the diodes, which sets the hysteresis.
-* long narrow channels bias the loads in moderate inversion, so their threshold mismatch
-* reaches the input at about 0.65 of its value instead of 1
-xdl left  left  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdr right right vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcl left  right vss vss sky130_fd_pr__nfet_01v8_lvt w=0.56 l=8.4 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-xcr right left  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.56 l=8.4 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+* sink bias
+* two bias units in series, twice, carry one unit of current with four times the area, so the
+* sinks track the tail without a large mirror error
+xsb1 sinkb pbias sbmid1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb2 sbmid1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb3 sinkb pbias sbmid2 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb4 sbmid2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd  sinkb sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mirror to single-ended node
-* xsr is regular vt and long to hold its static current near 45 nA while right is high.
-* xsl is low vt and short so it wins over the three xpm units as soon as left rises.
-xsr  mirror right  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsl  single left   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpm1 single mirror vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpm2 single mirror vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpm3 single mirror vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* folding sinks
+* long units keep the sinks out of weak inversion, where their mismatch would reach the input
+* at twice its value. the eighth unit on foldr lifts both trips by about 12 mv, which centres
+* the falling trip near 70 mv below the average at 27 c
+xsl1 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsl2 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsl3 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsl4 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsl5 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsl6 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsl7 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr1 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr2 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr3 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr4 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr5 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr6 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr7 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr8 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascodes
+* low-vt and wide on the sink diode's gate, so the folding nodes sit one threshold difference
+* above vss with no bias branch of their own
+xcl left  sinkb foldl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcr right sinkb foldr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* latch loads, four diode units and five cross-coupled units a side
+* equal units set the 5/4 ratio free of narrow-width effects. the units are small because the
+* latch nodes swing about 0.9 v, and their capacitance sets both the delay and the part of the
+* hysteresis that the 1 mv/us ramp adds
+xdl1 left  left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl2 left  left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl3 left  left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl4 left  left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr1 right right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr2 right right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr3 right right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr4 right right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxl1 left  right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxl2 left  right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxl3 left  right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxl4 left  right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxl5 left  right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxr1 right left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxr2 right left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxr3 right left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxr4 right left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxr5 right left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output stage, one latch unit a side
+xol single left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor mirror right vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmd mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms single mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffer
 * long channels limit the crowbar current while single slews
