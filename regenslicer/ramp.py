@@ -70,6 +70,7 @@ def main(argv=None):
                 return 2
             sample, nominal = (from_record(record, args.vdd)[0] for record in args.records)
             print(f"trip_fall_sample_v = {sample:.6f}\ntrip_fall_nominal_v = {nominal:.6f}")
+            print(f"trip_offset_mv = {(sample - nominal) * 1e3:.3f}")
             print(f"trip_shift_mv = {abs(sample - nominal) * 1e3:.3f}")
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -36,6 +36,14 @@ def test_shift_is_a_magnitude_in_both_orders(capsys):
         assert float(out["trip_shift_mv"]) == pytest.approx(270, abs=0.6)
 
 
+def test_offset_keeps_its_sign(capsys):
+    first, second = str(CASES / "ramp_falling_first.dat"), str(CASES / "ramp_wide.dat")
+    for records, sign in (([first, second], +1), ([second, first], -1)):
+        assert ramp.main(["shift", *records, "--vdd", "1.8"]) == 0
+        out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+        assert float(out["trip_offset_mv"]) == pytest.approx(sign * 270, abs=0.6)
+
+
 @pytest.mark.parametrize("name", ["ramp_truncated.dat", "ramp_garbled.dat", "ramp_ragged.dat", "missing.dat"])
 def test_bad_record_fails(name, capsys):
     with pytest.raises(RecordError):
