@@ -31,8 +31,8 @@ xsd  sinkb sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.5
 
 * folding sinks
 * long units keep the sinks out of weak inversion, where their mismatch would reach the input
-* at twice its value. the eighth unit on foldr lifts both trips by about 12 mv, which centres
-* the falling trip near 70 mv below the average at 27 c
+* at twice its value. the half-width unit on foldr lifts both trips by about 6 mv, which
+* centres the pulse of a 3 us notch between the slow-bleed and the deep-notch cases
 xsl1 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsl2 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsl3 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +47,7 @@ xsr4 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.5
 xsr5 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr6 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr7 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsr8 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr8 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cascodes
 * low-vt and wide on the sink diode's gate, so the folding nodes sit one threshold difference
