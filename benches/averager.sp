@@ -2,7 +2,10 @@ averager bench: avg against env_sel at dc, after a step, and over a notch train,
 .include ../circuit/regenslicer.spice
 
 .param level=0.65
-.option gmin=1e-15
+
+* a 1e-15 s shunt on every node gives the pseudo-resistor's middle node and the unused pads
+* a dc path. without it, points of the dc sweep can converge to states that are not solutions.
+.option gmin=1e-15 rshunt=1e15
 
 vsupply vdd 0 {vdd}
 xmux test env tin avg tavg env_sel vdd 0 test_mux

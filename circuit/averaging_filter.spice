@@ -20,13 +20,14 @@ xt6 t5 pbias t6 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58
 xt7 t6 pbias t7 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt8 t7 pbias tail vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair ratioed 8:1 in w/l, one unit on in against eight in series on avg, so the
-* follower sources the full tail upward but sinks only a ninth of it during a notch.
-* the single 50 um2 gate keeps in below 90 fF, at the cost of an offset sigma near 2 mV.
-* w=8 l=6.2 keeps both sides in weak inversion, and the unit length centres the systematic
-* offset of the stack over the corners. wells stay at vdd because a well on the tail would
-* couple the notch edge into avg.
-xpi1 dg in tail vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, one unit on in against eight in series on avg, so the follower sources the
+* full tail upward but sinks only about a ninth of it during a notch. both sides stay in
+* weak inversion. wells stay at vdd because a well on the tail would couple the notch edge
+* into avg.
+* a series stack conducts more than its length alone gives, by 10 to 19% for this pfet stack
+* and most in the fs section, so the input unit is made 9% wider than a feedback unit to centre
+* the dc error over the corners.
+xpi1 dg in tail vdd sky130_fd_pr__pfet_01v8_lvt w=8.7 l=6.2 nf=1 ad=2.523 as=2.523 pd=17.98 ps=17.98 $ 54 um2, one gate keeps the load on in small
 
 * feedback stack
 xpf1 f1 avg tail vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -38,15 +39,22 @@ xpf6 f6 avg f5 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 
 xpf7 f7 avg f6 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpf8 avg avg f7 vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=6.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ratioed mirror, two diode units against four in series
-* no cascode, so avg can go down to 0.1 V. the long output stack keeps the drain-voltage
-* error small, and the wide diode holds dg near 0.25 V so the input unit stays saturated.
-* the 256 um2 diode keeps the mirror share of the offset below that of the input unit
-xnd1 dg dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnd2 dg dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* mirror, 8:1
+* no cascode, so avg can go down to 0.1 V. the diode is stacked as well as the output, which
+* narrows the spread of the dc error over the corners, and the long output stack keeps the
+* drain-voltage error small. the wide diode holds dg near 0.25 V so the input unit stays
+* saturated.
+xnd1 dg dg d1 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 512 um2 of diode keeps the mirror share of the offset small
+xnd2 d1 dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnd3 dg dg d2 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnd4 d2 dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xno1 avg dg m1 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xno2 m1 dg m2 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xno3 m2 dg m3 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xno4 m3 dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xno4 m3 dg m4 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xno5 m4 dg m5 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xno6 m5 dg m6 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xno7 m6 dg m7 vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xno8 m7 dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends averaging_filter

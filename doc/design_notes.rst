@@ -126,3 +126,67 @@ of overdrive. The comparator then takes about 1.1 us. Shorter latch loads (l = 4
 to 12.6 and 19.6 mV. A fifth inn unit raises the offset by n UT ln(5/4), about 8 mV, which moves the
 rising trip further from the idle envelope. The widths now span 2.37 us (ss_cold, 0.5 V, 30%) to 3.73 us
 (tt, 0.7 V, 100%), and the falling trip lies 82 to 89 mV below the forced average over the three corners.
+
+Comparator input floor at the fs skew
+-------------------------------------
+
+The first comparator loaded its pfet_01v8_lvt pair with cross-coupled nfet_01v8_lvt diodes, so the input
+devices' drains sat one nfet gate-source voltage above vss while their sources sat one pfet source-gate
+voltage above the input. In the fs section (pfet_01v8_lvt threshold 155 mV below typical, nfet slow) the
+inp device left saturation at a low forced average. At fs_cold and a 0.1 V average the ramp bench gave
+a falling trip only 0.3 mV below the average with 1.5 mV of hysteresis, and the 8-bit pattern at 0.5 V
+peak and 30% depth lost all five notches. The input is now folded. The pair's drains sink into long
+nfet_01v8 units held near 0.15 V by nfet_01v8_lvt cascodes, and the latch is a pfet_01v8 pair of
+diodes and cross-coupled devices on the folded branch. The trips no longer depend on the forced average
+(76.2 mV at 0.1 V and 78.1 mV at 0.9 V at tt, comparator bench), and inp keeps 157 mV or more of
+source-drain voltage with its gate at 0 V at every corner.
+
+Latch ratio set by device width
+-------------------------------
+
+The first folded latch set its ratio with widths of 0.84 and 1.12 um. The hysteresis came out at 3.5 mV
+at fs_cold and 12.7 mV at ff_hot, because narrow pfet_01v8 devices differ in threshold with width and the
+current ratio was not the drawn one. The latch is built from equal units of w = 0.42, l = 2 um, four
+diodes against five cross-coupled devices a side.
+
+Slewing of the latch nodes
+--------------------------
+
+With latch units of w = 1, l = 4 um the comparator took 3.1 us to switch at 20 mV of overdrive, and the
+ramp bench showed 22 mV of hysteresis with equal diode and cross-coupled units, where the latch itself
+gives none. The off-side latch node has to slew about 0.9 V with the few nanoamps by which the input
+exceeds the trip, so at 1 mV/us the input moves about 10 mV past each trip before dout switches. The
+units were cut to 0.42 by 2 um and the tail raised from five to seven bias units (140 nA). The delays
+are now 0.7 to 1.07 us at 20 mV of overdrive, and the rising and falling delays lie within 0.05 us of
+each other, because both latch nodes now carry the same devices.
+
+Random offset of the folded comparator
+--------------------------------------
+
+With latch units of 0.42 by 1 um the falling trip had a sigma of 6.5 mV over 30 samples, and one sample
+lay 20.8 mV from nominal. A run that shifted the threshold of each device group by 5 mV in turn showed
+the trip moving 0.83 mV per mV for left's diodes and right's cross-coupled devices, 2.0 and 1.6 mV per mV
+for the two sink groups, 1.0 for the pair and 0.38 for the sink bias. The latch units carry most of it,
+since their area is small. Larger latch units, seven tail and sink units in place of five, and a sink
+bias built from four bias units in two series pairs brought the sigma to 3.8 mV (offset bench, 30
+samples at tt).
+
+Sinks weaker than the tail
+--------------------------
+
+A trial sink bias of one pfet_01v8 of w = 4, l = 8 um gave 6 nA per sink unit against 20 nA per tail
+unit. The folded branches then carried no current, both cascodes were off, the latch nodes sat at the
+same voltage and dout was high before any ramp. The sinks must always take more than the whole tail, so
+the sink bias is made of the same bias units as the tail.
+
+Pulse width of a 3 us notch
+---------------------------
+
+With the folded comparator and its trips centred near 70 mV, the 3 us notch gave 4.03 us at tt, 0.7 V
+peak and full depth, although the comparator's two delays are equal. After a deep notch the doubler's
+coupling capacitor has given charge to the hold node, and the clamp restores it at a rate set by the
+bleed current, so env spends about a microsecond in the last 40 mV below its idle level, where the
+rising trip lies. A slow bleed has the opposite effect on a 30% notch at ss_cold, where env takes longest
+to reach the falling trip. The two cases differ by about 1.35 us over the corners, whatever the trips.
+A sink of half a unit on foldr, which lifts both trips by about 6 mV, centres the widths between the two
+cases.
