@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each design failure met while building the first circuit is kept here with its cause and its fix. Figures
-are from schematic runs of `signoff sim` unless a note says otherwise.
+Each design failure met while building the circuit is kept here with its cause and its fix, in the order
+in which they were met. Figures are from schematic runs of `signoff sim` unless a note says otherwise,
+and a note keeps the figures of its own time: later changes moved some of them.
 
 Envelope level of the MOS doubler
 ---------------------------------
@@ -107,12 +108,15 @@ With a tail of ten pbias units in series the follower slewed at 0.54 mV/us at ss
 series raise the tail by a quarter. The error is now 6.4 mV at ss_cold, and the notch train moves avg by
 6.8 mV at ff_hot, where the larger sink current during a notch costs the most.
 
-Large steps in the averager's DC sweep
---------------------------------------
+Averager DC sweep converging to false states
+--------------------------------------------
 
-With gmin at 1e-15 and the DC sweep in 0.25 V steps, one point at tt converged to a state 98 mV off,
-although a sweep in 0.05 V steps over the same range is within 2.5 mV everywhere. The bench sweeps in
-0.05 V steps, so each point starts from a solution close to its own.
+With gmin at 1e-15 and the DC sweep in 0.25 V steps, one point at tt converged to a state 98 mV off. A
+sweep in 0.05 V steps hid it for a while, but finer steps made it worse (77 mV off at tt with 0.01 V
+steps, 636 mV at fs_cold with 0.002 V steps). The unused pads and the pseudo-resistor's middle node have
+no DC path, and when Newton iteration fails ngspice falls back to a short transient and returns a state
+that has not settled. The averager bench now sets rshunt to 1e15 Ohm, which gives every node a DC path
+and moves the first circuit's figures by under 0.05 mV.
 
 Pulse width at 0.7 V peak and full depth
 ----------------------------------------
@@ -190,3 +194,30 @@ rising trip lies. A slow bleed has the opposite effect on a 30% notch at ss_cold
 to reach the falling trip. The two cases differ by about 1.35 us over the corners, whatever the trips.
 A sink of half a unit on foldr, which lifts both trips by about 6 mV, centres the widths between the two
 cases.
+
+Envelope floor
+--------------
+
+At fs_cold the idle envelope at 0.5 V peak was 89 mV, too low for a falling trip 70 to 90 mV below the
+average. A smaller hold capacitor with a smaller bleed, which keeps the fall slope, was tried first. One
+bleed unit with a 7.5 by 7.5 um hold capacitor gave a floor of 147 mV, but the fall slope dropped to
+0.047 to 0.10 V/us and the ripple at ff_hot reached 30 mV, because about 0.19 pF of the hold node is the
+next stages' gates and wires, and most of the ripple is pump coupling into env through the series
+diode's gate overlap. The floor now comes from the clamp, which loads pump but not env. The clamp is 160
+um wide in four fingers with pump on the inner diffusions, the coupling capacitor is 45 by 45 um so pump
+still swings at about 97% of rf, the series diode is 14 um and the bleed is two reference units into a
+9 by 9 um hold capacitor. The envelope bench gives a floor of 139.5 mV at fs_cold, a top of 789.8 mV at
+0.7 V peak in the sf section at 1.62 V and 70 C, ripple of 21.5 mV or less, and a fall slope no lower
+than the first circuit's at any corner (0.082 V/us at ss_cold). A clamp wider than about 160 um lowers
+the floor again, because its capacitance on pump costs more than its lower drop gains. The MIM area grows
+to about 3,600 um2.
+
+Follower DC error at fs_cold
+----------------------------
+
+The averager's DC error was 5.37 mV at fs_cold against 5 mV. Part of it is the follower's finite loop
+gain, and part is a systematic offset that moves with the corner, because a series stack of pfet or nfet
+units conducts more than its total length gives (the pair ran 6.7 to 7.2 to 1 and the mirror 7.2 to 7.7 to
+1, against 8). A ninth feedback unit overshot to 4.1 mV the other way at ff_hot. The mirror's diode is
+now two branches of two units in series, so both nfet stacks err alike, and the input unit is 9% wider
+than a feedback unit. The DC error is 3.03 mV or less at every corner.
