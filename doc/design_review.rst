@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reworking concrete cases through it (headroom, range,
 stability and start-up at the worst corner, the benches' sequences and their CPU time) and recomputing its
-budgets. A second review of the plan added the cases S1 and S2. The table keeps each failing case, its
+budgets. A second review of the plan added the cases S1 and S2. A third review, of the first circuit run at
+the kit's skews, added the cases C1 to C7. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it.
 
 .. list-table::
@@ -91,3 +92,54 @@ severity, the fix, and the test or run that covers it.
      - The top level's own analog configuration runs the pattern, notch and ramp rows at every corner on
        the netlist extracted from the whole macro, coupling capacitance included.
      - not built yet: the layout does not exist; listed in signoff/pending
+   * - C1
+     - At fs, 1.62 V, 0 C the 8-bit pattern at 0.5 V peak and 30% depth lost all five notches and the
+       3 us notch gave no pulse. The envelope idled at 89 mV and the falling trip at a 0.1 V average lay
+       0.3 mV below it, with 1.5 mV of hysteresis. The three corners then in use never visited the skew.
+     - serious
+     - The corners fs_cold and fs_hot (fs section, 1.62 V, 0 and 70 C) were added, and the ramp rows run
+       at a forced average of 0.1 V as well. The comparator and the envelope were mended (C2, C3).
+     - pattern, notch and ramp rows at the five corners
+   * - C2
+     - In test mode the average is forced, so no envelope change helps at 0.1 V. With the pair's well
+       on vdd, the drain side has to give the headroom, and wider loads alone left 9.6 mV of hysteresis at
+       fs_hot.
+     - serious
+     - A folded input. The pair's drains sink into long nfet_01v8 units held near 0.15 V by
+       nfet_01v8_lvt cascodes, and the latch is built from pfet_01v8 units on the folded branch.
+     - ramp rows at 0.1 V at the five corners; row comparator_headroom (inp's source-drain voltage with
+       its gate at 0 V, comparator bench, five corners)
+   * - C3
+     - With the envelope idling at 84 to 89 mV at fs_cold, a falling trip 73 mV below it sits near vss,
+       and a 12 mV offset puts it below, where no notch reaches it.
+     - serious
+     - The idle envelope at 0.5 V peak is at least 0.13 V at every corner, from a wider clamp and a larger
+       coupling capacitor. The top at 0.7 V peak in the sf section at 1.62 V stays under 0.8 V.
+     - row envelope_floor (envelope bench, five corners); the envelope bench at the sf crossings, recorded
+       in runs/crossings.md
+   * - C4
+     - The averager's DC error was 5.37 mV at fs_cold against 5 mV.
+     - moderate
+     - The follower's mirror diode is stacked like its output and the input unit is 9% wider.
+     - row average_dc at the five corners
+   * - C5
+     - The latch nodes carried unequal capacitance (five input drains against one), so the rising delay
+       exceeded the falling one by 0.36 us, and extraction would widen the gap.
+     - moderate
+     - In the folded comparator both latch nodes carry the same devices, and the 1 : 5 drains sit on the
+       low-impedance folding nodes. The two delays lie within 0.05 us of each other on the schematic.
+     - row comparator_skew (comparator bench, five corners, extracted); row pulse_width at the five
+       corners
+   * - C6
+     - The benches started avg at the pre-run's envelope, so the follower's DC error never reached the
+       pattern rows.
+     - moderate
+     - avg starts at the follower's own DC output for the pre-run's envelope, an operating point of the
+       averaging filter with gmin at 1e-15.
+     - pattern and notch benches; the long run at fs_cold in runs/average_preset.md
+   * - C7
+     - The comparator delays in the design notes came from a block bench that was not kept.
+     - minor
+     - The comparator bench is kept and prints both delays at 20 mV of overdrive.
+     - comparator bench, rows comparator_skew and comparator_headroom
+
