@@ -61,7 +61,11 @@ xsr10 foldr sinkb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=16 ad=0.2175 as=0.217
 xcl left  sinkb foldl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcr right sinkb foldr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* latch loads, diodes of 5 units and cross-coupled devices of 6
+* latch loads, five diode units and six cross-coupled units a side
+* equal units set the 6/5 ratio free of narrow-width effects. the latch carries most of the
+* random offset, so the units are as long as the delay allows. the latch nodes swing about 0.9 v,
+* and their capacitance sets both the delay and the part of the hysteresis that the 1 mv/us ramp
+* adds
 xdl1 left  left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdl2 left  left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdl3 left  left  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
