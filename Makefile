@@ -4,8 +4,11 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= pattern
 CORNER ?= tt
 AT ?=
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all pattern check test signoff sim cases clean
+.PHONY: all pattern check test layout layout-png signoff sim cases clean
 
 all: pattern
 
@@ -15,13 +18,33 @@ pattern:
 	$(PYTHON) -m regenslicer.pulses bits --vdd 1.8 build/signoff/regenslicer.sim.pattern/spec/pattern/tt_amp_0.5_depth_0.3/pattern.dat
 	$(PYTHON) -m regenslicer.plot build/signoff/regenslicer.sim.pattern/spec/pattern doc/pattern_tt.png
 
-# every check: the product code's tests, then the whole sign-off of each configuration
-check: test signoff
+# every check: the product code's tests, the drawn blocks, then the whole sign-off of each configuration
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn blocks, each from its own script into build/layout
+# magic exits 0 when a script fails, so the written cell is what is checked
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	@for block in $(DRAWN); do \
+	    echo "magic layout/$$block.tcl"; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null >build/layout/$$block.log 2>&1; \
+	    grep -h "Magic DRC errors" build/layout/$$block.log; \
+	    test -s build/layout/$$block.mag || { tail -20 build/layout/$$block.log; exit 1; }; \
+	done
+
+# a plot of each drawn block for the documents
+layout-png: layout
+	@for block in $(DRAWN); do \
+	    klayout -zz -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png \
+	        -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=900 -rd height=800 \
+	        -r layout/png.py || exit 1; \
+	done
+
+signoff: layout
 	@for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # one bench at one corner, as in: make sim BENCH=pattern CORNER=ss_cold AT="amp=0.5 depth=0.3"
