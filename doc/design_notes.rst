@@ -169,11 +169,18 @@ Random offset of the folded comparator
 
 With latch units of 0.42 by 1 um the falling trip had a sigma of 6.5 mV over 30 samples, and one sample
 lay 20.8 mV from nominal. A run that shifted the threshold of each device group by 5 mV in turn showed
-the trip moving 0.83 mV per mV for left's diodes and right's cross-coupled devices, 2.0 and 1.6 mV per mV
-for the two sink groups, 1.0 for the pair and 0.38 for the sink bias. The latch units carry most of it,
-since their area is small. Larger latch units, seven tail and sink units in place of five, and a sink
-bias built from four bias units in two series pairs brought the sigma to 3.8 mV (offset bench, 30
-samples at tt).
+the trip moving 0.89 mV per mV for left's diodes and right's cross-coupled devices, 2.0 and 1.8 mV per
+mV for the two sink groups, 1.0 for the pair and under 0.5 for the sink bias, the sink diode and the
+tail. With the kit's mismatch coefficients that puts about 3.8 mV of a 4.6 mV total on the latch, whose
+units are small. Latch units of 0.42 by 2 um, seven tail and sink units, and a sink bias of four bias
+units in two series pairs brought the sigma to 4.44 mV (offset bench, 30 samples at tt), which still
+misses the 4 mV budget. More tail and sink current does not help, because it moves the latch's and the
+pair's transconductance together. Latch units of 0.42 by 3 um at a 6/5 ratio with nine tail and sink
+units gave 3.69 mV on the schematic, but its larger latch is slower (the same units at 5/4 gave a
+falling delay of 0.94 us against 0.85 us at tt on the schematic), it draws 0.16 uW more (1.15 against
+0.99 uW at tt), and was not drawn in this round. The drawn comparator keeps the 0.42 by 2 um units, and
+the row offset_sigma is listed as open with its figure. The specification's row, every sample within 20
+mV of nominal, holds with a largest sample near 8 mV.
 
 Sinks weaker than the tail
 --------------------------
@@ -221,3 +228,20 @@ units conducts more than its total length gives (the pair ran 6.7 to 7.2 to 1 an
 1, against 8). A ninth feedback unit overshot to 4.1 mV the other way at ff_hot. The mirror's diode is
 now two branches of two units in series, so both nfet stacks err alike, and the input unit is 9% wider
 than a feedback unit. The DC error is 3.03 mV or less at every corner.
+
+Comparator layout
+-----------------
+
+The first draw ran left's and right's buses side by side, and 17 fF of coupling between the two latch
+nodes, which swing in opposite directions, made both delays 2.2 us. Left's buses now run inside each
+latch row between vdd shields and right's between the rows, which leaves 4 fF between them. The output
+branch carries only tens of nanoamps, so 15 fF on single, mirror and out added 0.3 us, and the output
+nfets were moved directly under their pfets (single 2.2 fF). With about 25 fF of wiring on each latch
+node, the extracted comparator's delays at 20 mV of overdrive are about twice the schematic's (1.54 and
+1.59 us at tt against 0.85 and 0.90 us), and the two still lie within 0.05 us of each other.
+
+Two via2 cuts 0.485 um apart on one riser broke the metal 2 spacing, so buses on adjacent levels are
+joined by a plain metal 2 jog. Magic returns 0 after an error in the script, so the make target checks
+that the cell was written. A bench that uses an undrawn block cannot judge a drawn block's own row in
+its analog configuration, so the comparator's own row uses a deck that biases pbias from the bench, as
+the reference would.
