@@ -7,8 +7,9 @@ AT ?=
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+JOBS ?= 2
 
-.PHONY: all pattern check test layout layout-png signoff sim cases clean
+.PHONY: all pattern check test layout layout-png signoff sim cases long-average crossings clean
 
 all: pattern
 
@@ -53,6 +54,15 @@ sim:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# the preset of avg against 4 ms of carrier at fs_cold, 30 to 40 minutes on one core
+long-average:
+	signoff sim signoff/regenslicer.toml long_average --corner fs_cold --at amp=0.5 -j 1 --out build/long_average
+
+# shortest bench of each block at the crossings outside the lock, in a scratch clone
+# JOBS=1 while another simulation is running, so that no more than two run at once
+crossings:
+	$(PYTHON) runs/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -3,6 +3,7 @@ pattern bench: bits 1011 0011 at 16 us a bit, a notch at the start of each 1
 .include carrier.spice
 .include pads.spice
 .include output_load.spice
+.include average_preset.spice
 
 .param amp=0.5 depth=0.3
 .param env0=0 pump0=0 avg0=0
@@ -18,21 +19,50 @@ vmod mod 0 pwl(0 1
 + 115.95u 1 116.05u {1-depth} 121.95u {1-depth} 122.05u 1
 + 131.95u 1 132.05u {1-depth} 141.95u {1-depth} 142.05u 1)
 
-* start from the levels of the pre-run
+* env and the pumped node start from the pre-run, avg from the follower's operating point
 .ic v(xdut.env)={env0} v(xdut.xenv.pump)={pump0} v(xdut.avg)={avg0}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf) v(mod) v(dout) v(xdut.env) v(xdut.avg) v(xdut.xenv.pump)
+save v(rf) v(mod) v(dout) v(xdut.env) v(xdut.avg) v(xdut.xenv.pump) v(xdut.pbias)
 
-* pre-run of unmodulated carrier
-tran 2n 12u 0 2.5n
-meas tran env_pre avg v(xdut.env) from=10u to=12u
-meas tran pump_pre avg v(xdut.xenv.pump) from=10u to=12u
+* pre-run of unmodulated carrier, which must end before the first notch at 19.95 us
+* env still rises by a few millivolts after 12 us, so its level is taken over the last 54 cycles
+tran 2n 19.9u 0 2.5n
+meas tran env_pre avg v(xdut.env) from=15.9177u to=19.9u
+meas tran pump_pre avg v(xdut.xenv.pump) from=15.9177u to=19.9u
+meas tran bias_pre avg v(xdut.pbias) from=15.9177u to=19.9u
+set env_level = $&env_pre
+set bias_level = $&bias_pre
 alterparam env0=$&env_pre
 alterparam pump0=$&pump_pre
-alterparam avg0=$&env_pre
+
+* the follower's own dc output at that envelope, with env held by vpreset
+* alter, unlike alterparam, needs no reset, which saves a second parse of the models
+alter vpreset = $&env_pre
+alter rpreset = 1
+* the op uses klu, because with the default solver it fails to converge at this gmin on some corners,
+* and ngspice's transient fallback then leaves avg hundreds of millivolts from its dc value
+option gmin=1e-15 klu
+op
+if length(v(xdut.avg)) <> 1
+  echo Error: the operating point for the preset of avg did not run
+  quit
+end
+let env_preset_mv = v(xdut.env)*1000
+let avg_preset_mv = v(xdut.avg)*1000
+let bias_error_mv = abs(v(xdut.pbias) - $bias_level)*1000
+* a reference stuck at zero current or an env left unforced still gives a number, so both are checked
+if abs(env_preset_mv - $env_level*1000) > 0.01 | bias_error_mv > 5 | abs(avg_preset_mv - env_preset_mv) > 50
+  echo Error: the preset of avg is not believable: env $&env_preset_mv mV, avg $&avg_preset_mv mV, pbias $&bias_error_mv mV off the pre-run
+  quit
+end
+print env_preset_mv avg_preset_mv
+let avg_preset = v(xdut.avg)
+alterparam avg0=$&avg_preset
+
+* reset also puts gmin, the solver and rpreset back to the deck's values
 reset
 
 tran 2n 150u 0 2.5n

@@ -101,6 +101,8 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | make check | pytest, then `signoff run` on every configuration in signoff/ |
 | make sim BENCH=ramp CORNER=ss_cold AT="vavg=0.4" | one bench at one corner, with any bench parameters |
 | make cases | regenerates the synthetic records in tests/cases/ from tests/cases/make_cases.py |
+| make long-average | 4 ms of unmodulated carrier at fs_cold with avg started 20 mV below its preset, which checks the preset of the pattern and notch benches (runs/average_preset.md); 30 to 40 minutes |
+| make crossings | the shortest bench of each block at the six crossings outside the lock, in a scratch clone of the current commit, writing runs/crossings.md (JOBS=1 runs one simulation at a time) |
 
 ## Layout of the repository
 
@@ -112,4 +114,4 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | tests/ | pytest of the product code, with its synthetic records in tests/cases/ |
 | signoff/ | the configuration, the copy of the locked limits, and the open items |
 | doc/ | the design review, the design notes and the plots |
-| runs/ | wall times of the benches and of CI, and the recorded attempts on the envelope level, with the commands that made them |
+| runs/ | wall times of the benches and of CI, the recorded attempts on the envelope level, the long run of the average and the crossings, with the commands that made them, and the crossing script |
