@@ -36,6 +36,8 @@ RUNS = [
     ("averager", [], [("averaging filter", figure) for figure in ("dc_offset_mv", "settle_error_mv", "train_shift_mv")]),
     ("ramp", ["vavg=0.1"], RAMP),
     ("ramp", ["vavg=0.9"], RAMP),
+    ("comparator", ["vavg=0.4"], [("comparator", figure) for figure in
+                                  ("delay_fall_us", "delay_rise_us", "delay_skew_us", "inp_headroom_mv")]),
     ("startup", [], [("beta reference", "settle_us"), ("beta reference", "iref_na")]),
 ]
 
@@ -191,6 +193,9 @@ def main(argv=None):
     subprocess.run(["git", "clone", "-q", str(ROOT), str(clone)], check=True)
     subprocess.run(["git", "checkout", "-q", commit], cwd=clone, check=True)
     logs.mkdir()
+
+    # drawn blocks are simulated extracted, as in the sign-off
+    subprocess.run(["make", "layout"], cwd=clone, check=True, stdout=subprocess.DEVNULL)
     with open(clone / LIMITS, "a") as limits:
         limits.write(corner_entries())
     rows = locked_rows(clone)
