@@ -91,7 +91,7 @@ severity, the fix, and the test or run that covers it.
      - serious
      - The top level's own analog configuration runs the pattern, notch and ramp rows at every corner on
        the netlist extracted from the whole macro, coupling capacitance included.
-     - not built yet: the layout does not exist; listed in signoff/pending
+     - not built yet: only the comparator is drawn; listed in signoff/pending
    * - C1
      - At fs, 1.62 V, 0 C the 8-bit pattern at 0.5 V peak and 30% depth lost all five notches and the
        3 us notch gave no pulse. The envelope idled at 89 mV and the falling trip at a 0.1 V average lay

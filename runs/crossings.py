@@ -122,7 +122,7 @@ def number(text):
     return value if math.isfinite(value) else None
 
 
-def write_record(path, commit, results, total, netlists):
+def write_record(path, commit, results, total, netlists, drawn):
     lines = [
         "# Crossings",
         "",
@@ -133,7 +133,9 @@ def write_record(path, commit, results, total, netlists):
         f" {LIMITS} and runs every command there with at most two simulations at once. The changed limits"
         " file is never committed.",
         "",
-        "The netlists, as signoff sim reported them: " + "; ".join(netlists) + ".",
+        "The netlists, as signoff sim reported them: " + "; ".join(netlists) + ". A cell that these lists leave out"
+        " and that has a layout in the configuration (" + ", ".join(drawn) + ") was simulated from its extracted"
+        " netlist.",
         "",
         "The ramp bench reaches the comparator through the test multiplexer (tin to env_sel, tavg to avg), so its trip"
         " levels in volts stand for the multiplexer. A figure that a bench could not produce reads FAILED, with the reason.",
@@ -199,6 +201,8 @@ def main(argv=None):
     with open(clone / LIMITS, "a") as limits:
         limits.write(corner_entries())
     rows = locked_rows(clone)
+    with open(clone / CONFIG, "rb") as stream:
+        drawn = [cell["name"] for cell in tomllib.load(stream).get("cell", []) if cell.get("layout")] or ["none"]
 
     # every bench at every crossing
     start = time.monotonic()
@@ -222,7 +226,7 @@ def main(argv=None):
                     "command": command(bench, conditions, name)})
     total = time.monotonic() - start
 
-    failed, missed = write_record(ROOT / "runs" / "crossings.md", commit, results, total, sorted(netlists))
+    failed, missed = write_record(ROOT / "runs" / "crossings.md", commit, results, total, sorted(netlists), drawn)
     print(f"{len(failed)} figures failed, {len(missed)} missed their row; wrote runs/crossings.md")
     if args.keep or failed:
         print(f"scratch clone and logs kept in {scratch}")

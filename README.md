@@ -3,7 +3,7 @@
 regenslicer is a nanopower ASK demodulator hard macro for a battery-free 13.56 MHz tag on SKY130. It
 rectifies the coil voltage into an envelope, compares the envelope with its own running average less a
 designed offset, and drives a data bit that is high while the carrier is notched. The threshold follows
-the coupling, so an unmodulated carrier never crosses it. The macro draws about 0.7 uW from 1.8 V.
+the coupling, so an unmodulated carrier never crosses it. The macro draws about 1 uW from 1.8 V.
 
 ```
                   env              env_sel
@@ -20,9 +20,11 @@ The envelope detector is a Dickson doubler of diode-connected nfet_01v8_lvt and 
 bleed sink mirrored from the reference. The averaging filter is a back-to-back pfet_01v8 pseudo-resistor
 into about 3 pF, with a nanoamp tracking follower in parallel that sets its time constant. The comparator
 has a pfet_01v8_lvt input pair whose average-side device is five times wider, which places the falling
-trip point about 84 mV below the average, and cross-coupled loads that add about 30 mV of hysteresis. A
-beta-multiplier reference on res_high_po biases every block, and a transmission-gate test multiplexer lets
-a tester force the average and ramp the comparator input.
+trip point 75 to 88 mV below the average. The pair is folded: its drains sink into long nfet units held
+near 0.15 V by cascodes, so it keeps slicing with the average forced down to 0.1 V, and a latch of equal
+pfet units on the folded branch adds 36 to 38 mV of hysteresis. A beta-multiplier reference on
+res_high_po biases every block, and a transmission-gate test multiplexer lets a tester force the average
+and ramp the comparator input.
 
 ## Pins
 
