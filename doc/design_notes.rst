@@ -245,3 +245,14 @@ joined by a plain metal 2 jog. Magic returns 0 after an error in the script, so 
 that the cell was written. A bench that uses an undrawn block cannot judge a drawn block's own row in
 its analog configuration, so the comparator's own row uses a deck that biases pbias from the bench, as
 the reference would.
+
+Operating point for the preset of avg
+-------------------------------------
+
+The pattern and notch benches start avg at the follower's own DC output for the pre-run's envelope, an
+operating point of the whole deck with env held at its pre-run level and gmin at 1e-15. With ngspice's
+default solver that operating point failed to converge at fs_cold and ss_cold, and the transient fallback
+left avg at 479 and 424 mV, 0.3 to 0.4 V above env. The operating point now uses KLU, which converged at
+all five corners and agrees with the default solver within 3 nV where both converge. A run stops with an
+error when env is not at its held level, when pbias is more than 5 mV off its pre-run mean, or when avg
+lies more than 50 mV from env, so a failed operating point can never pass as a preset.

@@ -91,8 +91,8 @@ bash .ci/run
 ```
 
 `.ci/run` installs the Python packages of requirements.txt, checks that the tools are on PATH, and runs
-`make check`, which is the test command: pytest on the product code, then `signoff run` on every
-configuration in signoff/. The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed
+`make check`, which is the test command: pytest on the product code, the drawn blocks built from their
+Magic scripts, then `signoff run` on every configuration in signoff/. The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Make targets
@@ -100,20 +100,36 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | Target | Runs |
 |---|---|
 | make pattern | the pattern bench at tt, 0.5 V peak and 30% depth, printing the sent and recovered bits and writing doc/pattern_tt.png |
-| make check | pytest, then `signoff run` on every configuration in signoff/ |
+| make check | pytest, the layouts, then `signoff run` on every configuration in signoff/ |
+| make layout | builds each drawn block from its script in layout/ into build/layout (the .mag and GDS are never committed) |
+| make layout-png | the layout plots in doc/, such as doc/comparator_layout.png |
 | make sim BENCH=ramp CORNER=ss_cold AT="vavg=0.4" | one bench at one corner, with any bench parameters |
 | make cases | regenerates the synthetic records in tests/cases/ from tests/cases/make_cases.py |
 | make long-average | 4 ms of unmodulated carrier at fs_cold with avg started 20 mV below its preset, which checks the preset of the pattern and notch benches (runs/average_preset.md); 30 to 40 minutes |
 | make crossings | the shortest bench of each block at the six crossings outside the lock, in a scratch clone of the current commit, writing runs/crossings.md (JOBS=1 runs one simulation at a time) |
+
+## Layout
+
+The comparator is the first block drawn. layout/comparator.tcl places the kit's device generators and
+paints its own wires in Magic: the 1 : 5 input pair as two rows of w = 8 um fingers with inp's two fingers
+on the common centroid and a dummy at each row end, the latch units of both sides interdigitated around
+one centroid with dummies, and the folding sinks interleaved foldl and foldr in one column with the
+half-width unit at its centre. An n-tap ring holds the pfets and a p-tap ring the nfets. The block is
+about 69 by 43 um. signoff/comparator.toml judges it alone (DRC, LVS, extraction and the delay skew row
+at the five corners), and every row of signoff/regenslicer.toml simulates its extracted netlist. The
+other four blocks and the top level are not drawn yet.
+
+![the comparator's layout](doc/comparator_layout.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written subcircuit per block, and the top level regenslicer.spice |
+| layout/ | the Magic script of each drawn block, and the plot script |
 | benches/ | ngspice decks of every row, with the carrier, pad and output-load fragments |
 | regenslicer/ | the pulse counter, the ramp-record procedure and the settling measure, run as the benches' post scripts |
-| tests/ | pytest of the product code, with its synthetic records in tests/cases/ |
-| signoff/ | the configuration, the copy of the locked limits, and the open items |
+| tests/ | pytest of the product code, with its synthetic records in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations (the macro's and the comparator's), the copy of the locked limits, and the open items |
 | doc/ | the design review, the design notes and the plots |
 | runs/ | wall times of the benches and of CI, the recorded attempts on the envelope level, the long run of the average and the crossings, with the commands that made them, and the crossing script |
