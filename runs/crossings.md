@@ -1,8 +1,8 @@
 # Crossings
 
-The locked corners (tt, ss_cold, ff_hot, fs_cold and fs_hot) leave out some combinations of process, supply, temperature and passives that the specification's ranges allow. Each block's shortest bench was run once at each of them. The runs below are of commit `0fb2520`, made by `make crossings`, which clones that commit into a temporary folder, adds the crossings to the clone's copy of signoff/regenslicer.limits.toml and runs every command there with at most two simulations at once. The changed limits file is never committed.
+The locked corners (tt, ss_cold, ff_hot, fs_cold and fs_hot) leave out some combinations of process, supply, temperature and passives that the specification's ranges allow. Each block's shortest bench was run once at each of them. The runs below are of commit `cbfe6c0`, made by `make crossings`, which clones that commit into a temporary folder, adds the crossings to the clone's copy of signoff/regenslicer.limits.toml and runs every command there with at most two simulations at once. The changed limits file is never committed.
 
-The netlists, as signoff sim reported them: Schematic of beta_reference, sky130_fd_sc_hd__dfxtp_1; Schematic of envelope_detector, test_mux, averaging_filter, beta_reference; Schematic of sky130_fd_sc_hd__dfxtp_1, envelope_detector, test_mux, averaging_filter, beta_reference; Schematic of test_mux, averaging_filter, beta_reference.
+The netlists, as signoff sim reported them: Schematic of beta_reference, sky130_fd_sc_hd__dfxtp_1; Schematic of envelope_detector, test_mux, averaging_filter, beta_reference; Schematic of sky130_fd_sc_hd__dfxtp_1, envelope_detector, test_mux, averaging_filter, beta_reference; Schematic of test_mux, averaging_filter, beta_reference. A cell that these lists leave out and that has a layout in the configuration (comparator) was simulated from its extracted netlist.
 
 The ramp bench reaches the comparator through the test multiplexer (tin to env_sel, tavg to avg), so its trip levels in volts stand for the multiplexer. A figure that a bench could not produce reads FAILED, with the reason.
 
@@ -29,12 +29,12 @@ The ramp bench reaches the comparator through the test multiplexer (tin to env_s
 | envelope detector | envelope | ff_1v62_70c | amp=0.7 | fall_v_per_us | 0.12824 | none | 13 | `signoff sim signoff/regenslicer.toml envelope --corner ff_1v62_70c --at amp=0.7 -j 1 --out build/crossings/ff_1v62_70c/envelope_amp_0.7` |
 | envelope detector | envelope | ff_1v62_70c | amp=0.7 | recovery_mv | 7.1631 | none | 13 | `signoff sim signoff/regenslicer.toml envelope --corner ff_1v62_70c --at amp=0.7 -j 1 --out build/crossings/ff_1v62_70c/envelope_amp_0.7` |
 | envelope detector | envelope | ff_1v62_70c | amp=0.7 | rf_peak_mv | 700.83 | none | 13 | `signoff sim signoff/regenslicer.toml envelope --corner ff_1v62_70c --at amp=0.7 -j 1 --out build/crossings/ff_1v62_70c/envelope_amp_0.7` |
-| envelope detector | envelope | sf_1v62_0c | amp=0.5 | env_mv | 305.5 | envelope_level: missed (at least 450); envelope_floor: met (at least 130) | 13 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
-| envelope detector | envelope | sf_1v62_0c | amp=0.5 | ripple_mv | 13.702 | envelope_ripple: met (at most 25) | 13 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
-| envelope detector | envelope | sf_1v62_0c | amp=0.5 | d2_well_na | 0 | envelope_well: met (at most 1) | 13 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
-| envelope detector | envelope | sf_1v62_0c | amp=0.5 | fall_v_per_us | 0.096513 | none | 13 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
-| envelope detector | envelope | sf_1v62_0c | amp=0.5 | recovery_mv | 5.3004 | none | 13 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
-| envelope detector | envelope | sf_1v62_0c | amp=0.5 | rf_peak_mv | 500.61 | none | 13 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
+| envelope detector | envelope | sf_1v62_0c | amp=0.5 | env_mv | 305.5 | envelope_level: missed (at least 450); envelope_floor: met (at least 130) | 12 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
+| envelope detector | envelope | sf_1v62_0c | amp=0.5 | ripple_mv | 13.702 | envelope_ripple: met (at most 25) | 12 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
+| envelope detector | envelope | sf_1v62_0c | amp=0.5 | d2_well_na | 0 | envelope_well: met (at most 1) | 12 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
+| envelope detector | envelope | sf_1v62_0c | amp=0.5 | fall_v_per_us | 0.096513 | none | 12 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
+| envelope detector | envelope | sf_1v62_0c | amp=0.5 | recovery_mv | 5.3004 | none | 12 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
+| envelope detector | envelope | sf_1v62_0c | amp=0.5 | rf_peak_mv | 500.61 | none | 12 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.5 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.5` |
 | envelope detector | envelope | sf_1v62_0c | amp=0.7 | env_mv | 651.04 | none | 13 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.7 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.7` |
 | envelope detector | envelope | sf_1v62_0c | amp=0.7 | ripple_mv | 17.645 | envelope_ripple: met (at most 25) | 13 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.7 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.7` |
 | envelope detector | envelope | sf_1v62_0c | amp=0.7 | d2_well_na | 0 | envelope_well: met (at most 1) | 13 | `signoff sim signoff/regenslicer.toml envelope --corner sf_1v62_0c --at amp=0.7 -j 1 --out build/crossings/sf_1v62_0c/envelope_amp_0.7` |
@@ -98,9 +98,9 @@ The ramp bench reaches the comparator through the test multiplexer (tin to env_s
 | averaging filter | averager | sf_1v62_70c | bench's own | dc_offset_mv | 2.8061 | average_dc: met (at most 5) | 10 | `signoff sim signoff/regenslicer.toml averager --corner sf_1v62_70c -j 1 --out build/crossings/sf_1v62_70c/averager` |
 | averaging filter | averager | sf_1v62_70c | bench's own | settle_error_mv | 4.1642 | average_settling: met (at most 10) | 10 | `signoff sim signoff/regenslicer.toml averager --corner sf_1v62_70c -j 1 --out build/crossings/sf_1v62_70c/averager` |
 | averaging filter | averager | sf_1v62_70c | bench's own | train_shift_mv | 5.8128 | average_train: met (at most 10) | 10 | `signoff sim signoff/regenslicer.toml averager --corner sf_1v62_70c -j 1 --out build/crossings/sf_1v62_70c/averager` |
-| averaging filter | averager | ff_1v98_0c | bench's own | dc_offset_mv | 1.4353 | average_dc: met (at most 5) | 10 | `signoff sim signoff/regenslicer.toml averager --corner ff_1v98_0c -j 1 --out build/crossings/ff_1v98_0c/averager` |
-| averaging filter | averager | ff_1v98_0c | bench's own | settle_error_mv | 2.2605 | average_settling: met (at most 10) | 10 | `signoff sim signoff/regenslicer.toml averager --corner ff_1v98_0c -j 1 --out build/crossings/ff_1v98_0c/averager` |
-| averaging filter | averager | ff_1v98_0c | bench's own | train_shift_mv | 4.789 | average_train: met (at most 10) | 10 | `signoff sim signoff/regenslicer.toml averager --corner ff_1v98_0c -j 1 --out build/crossings/ff_1v98_0c/averager` |
+| averaging filter | averager | ff_1v98_0c | bench's own | dc_offset_mv | 1.4353 | average_dc: met (at most 5) | 9 | `signoff sim signoff/regenslicer.toml averager --corner ff_1v98_0c -j 1 --out build/crossings/ff_1v98_0c/averager` |
+| averaging filter | averager | ff_1v98_0c | bench's own | settle_error_mv | 2.2605 | average_settling: met (at most 10) | 9 | `signoff sim signoff/regenslicer.toml averager --corner ff_1v98_0c -j 1 --out build/crossings/ff_1v98_0c/averager` |
+| averaging filter | averager | ff_1v98_0c | bench's own | train_shift_mv | 4.789 | average_train: met (at most 10) | 9 | `signoff sim signoff/regenslicer.toml averager --corner ff_1v98_0c -j 1 --out build/crossings/ff_1v98_0c/averager` |
 | averaging filter | averager | ss_1v62_0c_rc_low | bench's own | dc_offset_mv | 1.7535 | average_dc: met (at most 5) | 10 | `signoff sim signoff/regenslicer.toml averager --corner ss_1v62_0c_rc_low -j 1 --out build/crossings/ss_1v62_0c_rc_low/averager` |
 | averaging filter | averager | ss_1v62_0c_rc_low | bench's own | settle_error_mv | 0.3863 | average_settling: met (at most 10) | 10 | `signoff sim signoff/regenslicer.toml averager --corner ss_1v62_0c_rc_low -j 1 --out build/crossings/ss_1v62_0c_rc_low/averager` |
 | averaging filter | averager | ss_1v62_0c_rc_low | bench's own | train_shift_mv | 5.6776 | average_train: met (at most 10) | 10 | `signoff sim signoff/regenslicer.toml averager --corner ss_1v62_0c_rc_low -j 1 --out build/crossings/ss_1v62_0c_rc_low/averager` |
@@ -109,8 +109,8 @@ The ramp bench reaches the comparator through the test multiplexer (tin to env_s
 | averaging filter | averager | ff_1v98_70c_rc_high | bench's own | train_shift_mv | 5.0569 | average_train: met (at most 10) | 10 | `signoff sim signoff/regenslicer.toml averager --corner ff_1v98_70c_rc_high -j 1 --out build/crossings/ff_1v98_70c_rc_high/averager` |
 | comparator | ramp | ff_1v62_70c | vavg=0.1 | trip_fall_mv | 84.464 | trip_fall: met (at least 40, at most 100) | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.1` |
 | comparator | ramp | ff_1v62_70c | vavg=0.1 | hyst_mv | 38.377 | hysteresis: met (at least 15, at most 45) | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.1` |
-| comparator | ramp | ff_1v62_70c | vavg=0.9 | trip_fall_mv | 87.032 | trip_fall: met (at least 40, at most 100) | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.9` |
-| comparator | ramp | ff_1v62_70c | vavg=0.9 | hyst_mv | 39.77 | hysteresis: met (at least 15, at most 45) | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.9` |
+| comparator | ramp | ff_1v62_70c | vavg=0.9 | trip_fall_mv | 87.032 | trip_fall: met (at least 40, at most 100) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.9` |
+| comparator | ramp | ff_1v62_70c | vavg=0.9 | hyst_mv | 39.77 | hysteresis: met (at least 15, at most 45) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.9` |
 | comparator | comparator | ff_1v62_70c | vavg=0.4 | delay_fall_us | 1.4428 | none | 6 | `signoff sim signoff/regenslicer.toml comparator --corner ff_1v62_70c --at vavg=0.4 -j 1 --out build/crossings/ff_1v62_70c/comparator_vavg_0.4` |
 | comparator | comparator | ff_1v62_70c | vavg=0.4 | delay_rise_us | 1.4815 | none | 6 | `signoff sim signoff/regenslicer.toml comparator --corner ff_1v62_70c --at vavg=0.4 -j 1 --out build/crossings/ff_1v62_70c/comparator_vavg_0.4` |
 | comparator | comparator | ff_1v62_70c | vavg=0.4 | delay_skew_us | 0.03876 | comparator_skew: met (at most 0.3) | 6 | `signoff sim signoff/regenslicer.toml comparator --corner ff_1v62_70c --at vavg=0.4 -j 1 --out build/crossings/ff_1v62_70c/comparator_vavg_0.4` |
@@ -123,8 +123,8 @@ The ramp bench reaches the comparator through the test multiplexer (tin to env_s
 | comparator | comparator | sf_1v62_0c | vavg=0.4 | delay_rise_us | 1.7533 | none | 6 | `signoff sim signoff/regenslicer.toml comparator --corner sf_1v62_0c --at vavg=0.4 -j 1 --out build/crossings/sf_1v62_0c/comparator_vavg_0.4` |
 | comparator | comparator | sf_1v62_0c | vavg=0.4 | delay_skew_us | 0.03634 | comparator_skew: met (at most 0.3) | 6 | `signoff sim signoff/regenslicer.toml comparator --corner sf_1v62_0c --at vavg=0.4 -j 1 --out build/crossings/sf_1v62_0c/comparator_vavg_0.4` |
 | comparator | comparator | sf_1v62_0c | vavg=0.4 | inp_headroom_mv | 534.11 | comparator_headroom: met (at least 100) | 6 | `signoff sim signoff/regenslicer.toml comparator --corner sf_1v62_0c --at vavg=0.4 -j 1 --out build/crossings/sf_1v62_0c/comparator_vavg_0.4` |
-| comparator | ramp | sf_1v62_70c | vavg=0.1 | trip_fall_mv | 82.976 | trip_fall: met (at least 40, at most 100) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.1` |
-| comparator | ramp | sf_1v62_70c | vavg=0.1 | hyst_mv | 38.036 | hysteresis: met (at least 15, at most 45) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.1` |
+| comparator | ramp | sf_1v62_70c | vavg=0.1 | trip_fall_mv | 82.976 | trip_fall: met (at least 40, at most 100) | 5 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.1` |
+| comparator | ramp | sf_1v62_70c | vavg=0.1 | hyst_mv | 38.036 | hysteresis: met (at least 15, at most 45) | 5 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.1` |
 | comparator | ramp | sf_1v62_70c | vavg=0.9 | trip_fall_mv | 86.014 | trip_fall: met (at least 40, at most 100) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.9` |
 | comparator | ramp | sf_1v62_70c | vavg=0.9 | hyst_mv | 39.738 | hysteresis: met (at least 15, at most 45) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.9` |
 | comparator | comparator | sf_1v62_70c | vavg=0.4 | delay_fall_us | 1.4963 | none | 6 | `signoff sim signoff/regenslicer.toml comparator --corner sf_1v62_70c --at vavg=0.4 -j 1 --out build/crossings/sf_1v62_70c/comparator_vavg_0.4` |
@@ -149,8 +149,8 @@ The ramp bench reaches the comparator through the test multiplexer (tin to env_s
 | comparator | comparator | ss_1v62_0c_rc_low | vavg=0.4 | inp_headroom_mv | 495 | comparator_headroom: met (at least 100) | 6 | `signoff sim signoff/regenslicer.toml comparator --corner ss_1v62_0c_rc_low --at vavg=0.4 -j 1 --out build/crossings/ss_1v62_0c_rc_low/comparator_vavg_0.4` |
 | comparator | ramp | ff_1v98_70c_rc_high | vavg=0.1 | trip_fall_mv | 83.061 | trip_fall: met (at least 40, at most 100) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.1 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.1` |
 | comparator | ramp | ff_1v98_70c_rc_high | vavg=0.1 | hyst_mv | 38.581 | hysteresis: met (at least 15, at most 45) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.1 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.1` |
-| comparator | ramp | ff_1v98_70c_rc_high | vavg=0.9 | trip_fall_mv | 85.077 | trip_fall: met (at least 40, at most 100) | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.9 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.9` |
-| comparator | ramp | ff_1v98_70c_rc_high | vavg=0.9 | hyst_mv | 39.695 | hysteresis: met (at least 15, at most 45) | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.9 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.9` |
+| comparator | ramp | ff_1v98_70c_rc_high | vavg=0.9 | trip_fall_mv | 85.077 | trip_fall: met (at least 40, at most 100) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.9 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.9` |
+| comparator | ramp | ff_1v98_70c_rc_high | vavg=0.9 | hyst_mv | 39.695 | hysteresis: met (at least 15, at most 45) | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.9 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.9` |
 | comparator | comparator | ff_1v98_70c_rc_high | vavg=0.4 | delay_fall_us | 1.5616 | none | 6 | `signoff sim signoff/regenslicer.toml comparator --corner ff_1v98_70c_rc_high --at vavg=0.4 -j 1 --out build/crossings/ff_1v98_70c_rc_high/comparator_vavg_0.4` |
 | comparator | comparator | ff_1v98_70c_rc_high | vavg=0.4 | delay_rise_us | 1.6272 | none | 6 | `signoff sim signoff/regenslicer.toml comparator --corner ff_1v98_70c_rc_high --at vavg=0.4 -j 1 --out build/crossings/ff_1v98_70c_rc_high/comparator_vavg_0.4` |
 | comparator | comparator | ff_1v98_70c_rc_high | vavg=0.4 | delay_skew_us | 0.06552 | comparator_skew: met (at most 0.3) | 6 | `signoff sim signoff/regenslicer.toml comparator --corner ff_1v98_70c_rc_high --at vavg=0.4 -j 1 --out build/crossings/ff_1v98_70c_rc_high/comparator_vavg_0.4` |
@@ -159,8 +159,8 @@ The ramp bench reaches the comparator through the test multiplexer (tin to env_s
 | beta reference | startup | ff_1v62_70c | bench's own | iref_na | 105.39 | reference_current: met (at least 60, at most 160) | 5 | `signoff sim signoff/regenslicer.toml startup --corner ff_1v62_70c -j 1 --out build/crossings/ff_1v62_70c/startup` |
 | beta reference | startup | sf_1v62_0c | bench's own | settle_us | 0.675 | startup: met (at most 50) | 6 | `signoff sim signoff/regenslicer.toml startup --corner sf_1v62_0c -j 1 --out build/crossings/sf_1v62_0c/startup` |
 | beta reference | startup | sf_1v62_0c | bench's own | iref_na | 91.23 | reference_current: met (at least 60, at most 160) | 6 | `signoff sim signoff/regenslicer.toml startup --corner sf_1v62_0c -j 1 --out build/crossings/sf_1v62_0c/startup` |
-| beta reference | startup | sf_1v62_70c | bench's own | settle_us | 0 | startup: met (at most 50) | 5 | `signoff sim signoff/regenslicer.toml startup --corner sf_1v62_70c -j 1 --out build/crossings/sf_1v62_70c/startup` |
-| beta reference | startup | sf_1v62_70c | bench's own | iref_na | 108.78 | reference_current: met (at least 60, at most 160) | 5 | `signoff sim signoff/regenslicer.toml startup --corner sf_1v62_70c -j 1 --out build/crossings/sf_1v62_70c/startup` |
+| beta reference | startup | sf_1v62_70c | bench's own | settle_us | 0 | startup: met (at most 50) | 6 | `signoff sim signoff/regenslicer.toml startup --corner sf_1v62_70c -j 1 --out build/crossings/sf_1v62_70c/startup` |
+| beta reference | startup | sf_1v62_70c | bench's own | iref_na | 108.78 | reference_current: met (at least 60, at most 160) | 6 | `signoff sim signoff/regenslicer.toml startup --corner sf_1v62_70c -j 1 --out build/crossings/sf_1v62_70c/startup` |
 | beta reference | startup | ff_1v98_0c | bench's own | settle_us | 0.075 | startup: met (at most 50) | 6 | `signoff sim signoff/regenslicer.toml startup --corner ff_1v98_0c -j 1 --out build/crossings/ff_1v98_0c/startup` |
 | beta reference | startup | ff_1v98_0c | bench's own | iref_na | 91.877 | reference_current: met (at least 60, at most 160) | 6 | `signoff sim signoff/regenslicer.toml startup --corner ff_1v98_0c -j 1 --out build/crossings/ff_1v98_0c/startup` |
 | beta reference | startup | ss_1v62_0c_rc_low | bench's own | settle_us | 0.875 | startup: met (at most 50) | 6 | `signoff sim signoff/regenslicer.toml startup --corner ss_1v62_0c_rc_low -j 1 --out build/crossings/ss_1v62_0c_rc_low/startup` |
@@ -169,14 +169,14 @@ The ramp bench reaches the comparator through the test multiplexer (tin to env_s
 | beta reference | startup | ff_1v98_70c_rc_high | bench's own | iref_na | 95.753 | reference_current: met (at least 60, at most 160) | 5 | `signoff sim signoff/regenslicer.toml startup --corner ff_1v98_70c_rc_high -j 1 --out build/crossings/ff_1v98_70c_rc_high/startup` |
 | test multiplexer | ramp | ff_1v62_70c | vavg=0.1 | trip_fall_v | 0.015536 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.1` |
 | test multiplexer | ramp | ff_1v62_70c | vavg=0.1 | trip_rise_v | 0.053914 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.1` |
-| test multiplexer | ramp | ff_1v62_70c | vavg=0.9 | trip_fall_v | 0.81297 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.9` |
-| test multiplexer | ramp | ff_1v62_70c | vavg=0.9 | trip_rise_v | 0.85274 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.9` |
+| test multiplexer | ramp | ff_1v62_70c | vavg=0.9 | trip_fall_v | 0.81297 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.9` |
+| test multiplexer | ramp | ff_1v62_70c | vavg=0.9 | trip_rise_v | 0.85274 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/ff_1v62_70c/ramp_vavg_0.9` |
 | test multiplexer | ramp | sf_1v62_0c | vavg=0.1 | trip_fall_v | 0.025551 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_0c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_0c/ramp_vavg_0.1` |
 | test multiplexer | ramp | sf_1v62_0c | vavg=0.1 | trip_rise_v | 0.061821 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_0c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_0c/ramp_vavg_0.1` |
 | test multiplexer | ramp | sf_1v62_0c | vavg=0.9 | trip_fall_v | 0.82363 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_0c --at vavg=0.9 -j 1 --out build/crossings/sf_1v62_0c/ramp_vavg_0.9` |
 | test multiplexer | ramp | sf_1v62_0c | vavg=0.9 | trip_rise_v | 0.86136 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_0c --at vavg=0.9 -j 1 --out build/crossings/sf_1v62_0c/ramp_vavg_0.9` |
-| test multiplexer | ramp | sf_1v62_70c | vavg=0.1 | trip_fall_v | 0.017024 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.1` |
-| test multiplexer | ramp | sf_1v62_70c | vavg=0.1 | trip_rise_v | 0.05506 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.1` |
+| test multiplexer | ramp | sf_1v62_70c | vavg=0.1 | trip_fall_v | 0.017024 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.1` |
+| test multiplexer | ramp | sf_1v62_70c | vavg=0.1 | trip_rise_v | 0.05506 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.1 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.1` |
 | test multiplexer | ramp | sf_1v62_70c | vavg=0.9 | trip_fall_v | 0.81399 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.9` |
 | test multiplexer | ramp | sf_1v62_70c | vavg=0.9 | trip_rise_v | 0.85372 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner sf_1v62_70c --at vavg=0.9 -j 1 --out build/crossings/sf_1v62_70c/ramp_vavg_0.9` |
 | test multiplexer | ramp | ff_1v98_0c | vavg=0.1 | trip_fall_v | 0.023766 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_0c --at vavg=0.1 -j 1 --out build/crossings/ff_1v98_0c/ramp_vavg_0.1` |
@@ -189,7 +189,7 @@ The ramp bench reaches the comparator through the test multiplexer (tin to env_s
 | test multiplexer | ramp | ss_1v62_0c_rc_low | vavg=0.9 | trip_rise_v | 0.85671 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ss_1v62_0c_rc_low --at vavg=0.9 -j 1 --out build/crossings/ss_1v62_0c_rc_low/ramp_vavg_0.9` |
 | test multiplexer | ramp | ff_1v98_70c_rc_high | vavg=0.1 | trip_fall_v | 0.016939 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.1 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.1` |
 | test multiplexer | ramp | ff_1v98_70c_rc_high | vavg=0.1 | trip_rise_v | 0.055519 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.1 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.1` |
-| test multiplexer | ramp | ff_1v98_70c_rc_high | vavg=0.9 | trip_fall_v | 0.81492 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.9 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.9` |
-| test multiplexer | ramp | ff_1v98_70c_rc_high | vavg=0.9 | trip_rise_v | 0.85462 | none | 5 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.9 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.9` |
+| test multiplexer | ramp | ff_1v98_70c_rc_high | vavg=0.9 | trip_fall_v | 0.81492 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.9 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.9` |
+| test multiplexer | ramp | ff_1v98_70c_rc_high | vavg=0.9 | trip_rise_v | 0.85462 | none | 4 | `signoff sim signoff/regenslicer.toml ramp --corner ff_1v98_70c_rc_high --at vavg=0.9 -j 1 --out build/crossings/ff_1v98_70c_rc_high/ramp_vavg_0.9` |
 
 174 figures were asked for, 0 could not be produced and 4 missed or had no verdict on their locked row. The 42 runs took 2.8 minutes of wall time.
