@@ -200,7 +200,11 @@ bleed current, so env spends about a microsecond in the last 40 mV below its idl
 rising trip lies. A slow bleed has the opposite effect on a 30% notch at ss_cold, where env takes longest
 to reach the falling trip. The two cases differ by about 1.35 us over the corners, whatever the trips.
 A sink of half a unit on foldr, which lifts both trips by about 6 mV, centres the widths between the two
-cases.
+cases. With the comparator extracted and avg preset from the follower's own DC output, the widths are 2.60
+to 3.82 us over the five corners (CI run of b71156d), so the 2.4 to 3.6 us budget on the schematic is
+missed at ff_hot, 0.7 V peak and full depth, while the 2 to 4 us of the specification holds. Closing the
+gap needs a faster envelope recovery after a deep notch, which means more bleed current per unit of hold
+capacitance and costs envelope floor.
 
 Envelope floor
 --------------

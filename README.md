@@ -40,38 +40,56 @@ and ramp the comparator input.
 
 ## Results
 
-The figures below are from the schematic, with estimated wire loads and junction areas, and come from the
-run of `signoff run signoff/regenslicer.toml` on 2026-12-24 whose verdict was SIGNOFF OPEN, the same
-run that CI makes (runs/ci.md). No block is drawn yet, so no figure is from an
-extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and
-capacitance) and ff_hot (1.98 V, 70 C, low resistance and capacitance).
+The figures below come from the CI run of `.ci/run` on commit b71156d in a clean clone with an empty
+HOME, on 2026-12-24 (runs/ci.md). `signoff run signoff/regenslicer.toml` ended SIGNOFF OPEN and
+`signoff run signoff/comparator.toml` ended SIGNOFF PASS. In every row the comparator is simulated from
+its extracted layout (capacitance only) and the other four blocks from their schematics, with estimated
+wire loads and junction areas, which is why signoff labels each status "on the schematic". The corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and capacitance), ff_hot (1.98 V, 70 C, low
+resistance and capacitance), fs_cold and fs_hot (the kit's fs section, slow nfet and fast pfet, at
+1.62 V, 0 and 70 C). Mismatch is 30 fixed-seed samples at tt.
 
 | Row | Limit | Measured (worst first) | Where | Status |
 |---|---|---|---|---|
 | function_tt, pattern at tt | 0 bit errors | 0 | tt, 0.5 and 0.7 V, 30% and 100% | met |
-| pattern_weak | 0 bit errors | 0 | three corners, 0.5 V, 30% | met |
-| pattern_strong | 0 bit errors | 0 | three corners, 0.7 V, 100% | met |
-| pulse_width, 3 us notch | 2 to 4 us | 3.73 us, least 2.37 us | tt 0.7 V 100%, ss_cold 0.5 V 30% | met |
-| trip_fall | 40 to 100 mV | 89.1 mV, least 82.2 mV | ff_hot 0.9 V, ss_cold 0.4 V | met |
-| hysteresis | 15 to 45 mV | 36.2 mV, least 25.0 mV | ss_cold 0.9 V, ff_hot 0.4 V | met |
-| random_offset, every sample | at most 20 mV | 10.1 mV | tt, 30 samples | met |
-| quiescent_power | at most 2.0 uW | 0.707 uW | tt | met |
-| startup, reference settling | at most 50 us | 2.18 us | ss_cold | met |
+| pattern_weak | 0 bit errors | 0 | five corners, 0.5 V, 30% | met |
+| pattern_strong | 0 bit errors | 0 | five corners, 0.7 V, 100% | met |
+| pulse_width, 3 us notch | 2 to 4 us | 3.82 us, least 2.60 us | ff_hot 0.7 V 100%, ss_cold 0.5 V 30% | met |
+| trip_fall | 40 to 100 mV | 88.4 mV, least 75.4 mV | fs_hot 0.9 V, ss_cold 0.1 V | met |
+| hysteresis | 15 to 45 mV | 38.3 mV, least 35.7 mV | fs_hot 0.9 V, ss_cold 0.1 V | met |
+| random_offset, every sample | at most 20 mV | 9.9 mV | tt, 30 samples | met |
+| quiescent_power | at most 2.0 uW | 0.988 uW | tt | met |
+| startup, reference settling | at most 50 us | 1.17 us | ss_cold | met |
+| follower_margin | at least 60 deg | 87.9 deg | ff_hot | met |
 | reference_current (stretch) | 60 to 160 nA | 82.5 to 128.5 nA | ss_cold, ff_hot | met |
 | model_agreement | at most 0.3 us | not measured | | open, no model yet |
 | model_ber (stretch) | below 1e-3 | not measured | | open, no model yet |
-| carrier_weak, bench's rf peak | 490 to 510 mV | 500.5 to 500.6 mV | three corners | met |
-| carrier_strong, bench's rf peak | 686 to 714 mV | 700.8 to 700.9 mV | three corners | met |
-| envelope_level at 0.5 V peak | at least 450 mV | 108.8 mV, up to 378.9 mV | ss_cold, ff_hot | missed, out of reach with these diodes |
-| envelope_well | at most 1 nA | 0 nA | three corners | met |
-| average_dc | at most 5 mV | 3.54 mV | ss_cold | met |
-| average_settling, 2 ms after a step | at most 10 mV | 6.73 mV | ss_cold | met |
-| average_train | at most 10 mV | 6.93 mV | ff_hot | met |
-| follower_margin | at least 60 deg | 89.2 deg | ff_hot | met |
-| follower_offset, sigma | at most 2 mV | 1.51 mV | tt, 30 samples | met |
+| carrier_weak, bench's rf peak | 490 to 510 mV | 500.4 to 500.6 mV | five corners | met |
+| carrier_strong, bench's rf peak | 686 to 714 mV | 700.6 to 700.9 mV | five corners | met |
+| envelope_level at 0.5 V peak | at least 450 mV | 139.6 mV, up to 441.2 mV | fs_cold, ff_hot | missed, out of reach with these diodes |
+| envelope_floor at 0.5 V peak | at least 130 mV | 139.6 mV | fs_cold | met |
+| envelope_ripple | at most 25 mV | 21.1 mV | ff_hot 0.7 V | met |
+| envelope_well | at most 1 nA | 0 nA | five corners | met |
+| average_dc | at most 5 mV | 3.03 mV | fs_cold | met |
+| average_settling, 2 ms after a step | at most 10 mV | 6.35 mV | ss_cold | met |
+| average_train | at most 10 mV | 7.19 mV | ff_hot | met |
+| follower_offset, sigma | at most 2 mV | 1.54 mV | tt, 30 samples | met |
+| comparator_skew, 20 mV overdrive | at most 0.3 us | 0.058 us | fs_cold 0.9 V | met |
+| comparator_headroom, inp at 0 V | at least 100 mV | 157 mV | fs_hot 0.9 V | met |
+| offset_sigma, falling trip | at most 4 mV | 5.29 mV | tt, 30 samples | missed, listed as open |
 
-The first twelve rows are the specification's, and the rest are the project's own rows from the design
-review.
+The first eleven rows are the specification's (follower_margin is the lock's stability row), and the
+rest are the project's own rows from the design reviews. The extracted comparator switches in 1.25 to
+1.90 us at 20 mV of overdrive (ff_hot to ss_cold), about twice its schematic delay, with both edges
+within 0.06 us of each other. In its own configuration the comparator has no DRC error, matches its
+schematic in LVS (59 devices, 6 ports), carries 396 fF of wiring, and holds its skew row at the five
+corners (0.060 us at most); the planted layout fault (the latch dummies tied to left) is caught there.
+
+The 3 us notch was to give 2.4 to 3.6 us on the schematic so that extraction had room. It gives 2.60 to
+3.82 us with the comparator extracted, so the long end misses that budget at ff_hot, 0.7 V peak and full
+depth while the specification's 2 to 4 us holds. The reason is in the design notes (Pulse width of a
+3 us notch). The crossings outside the locked corners are in runs/crossings.md, and the check of the
+average's preset against a long run is in runs/average_preset.md.
 
 The open items, each with its reason, are in signoff/pending, which CI prints.
 
