@@ -15,3 +15,4 @@ It exited 0. pytest passed 34 tests, `signoff run signoff/comparator.toml` ended
 comparator's DRC, LVS, extraction, its skew row at five corners and the layout fault), and `signoff run
 signoff/regenslicer.toml` ended SIGNOFF OPEN, with the lock check passed and three spec rows open, each
 in signoff/pending (model_agreement, envelope_level, offset_sigma). Its table of figures is the one in
+the README.
