@@ -30,8 +30,8 @@ xsb4 sbmid2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xsd  sinkb sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * folding sinks
-* long units keep the sinks out of weak inversion, where their mismatch would reach the input
-* at twice its value. the half-width unit on foldr lifts both trips by about 6 mv, which
+* long units give the sinks a large area, because their threshold mismatch reaches the input
+* about twice over (1.8 to 2 mv per mv). the half-width unit on foldr lifts both trips by about 6 mv, which
 * centres the pulse of a 3 us notch between the slow-bleed and the deep-notch cases
 xsl1 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsl2 foldl sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
