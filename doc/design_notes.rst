@@ -161,7 +161,7 @@ ramp bench showed 22 mV of hysteresis with equal diode and cross-coupled units, 
 gives none. The off-side latch node has to slew about 0.9 V with the few nanoamps by which the input
 exceeds the trip, so at 1 mV/us the input moves about 10 mV past each trip before dout switches. The
 units were cut to 0.42 by 2 um and the tail raised from five to seven bias units (140 nA). The delays
-are now 0.7 to 1.07 us at 20 mV of overdrive, and the rising and falling delays lie within 0.05 us of
+are now 0.7 to 1.07 us at 20 mV of overdrive, and the rising and falling delays lie within 0.051 us of
 each other, because both latch nodes now carry the same devices.
 
 Random offset of the folded comparator
@@ -242,7 +242,8 @@ latch row between vdd shields and right's between the rows, which leaves 4 fF be
 branch carries only tens of nanoamps, so 15 fF on single, mirror and out added 0.3 us, and the output
 nfets were moved directly under their pfets (single 2.2 fF). With about 25 fF of wiring on each latch
 node, the extracted comparator's delays at 20 mV of overdrive are about twice the schematic's (1.54 and
-1.59 us at tt against 0.85 and 0.90 us), and the two still lie within 0.05 us of each other.
+1.59 us at tt against 0.85 and 0.90 us), and the two still lie within 0.06 us of each other at every
+corner (CI run of b71156d).
 
 Two via2 cuts 0.485 um apart on one riser broke the metal 2 spacing, so buses on adjacent levels are
 joined by a plain metal 2 jog. Magic returns 0 after an error in the script, so the make target checks

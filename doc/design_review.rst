@@ -127,7 +127,7 @@ severity, the fix, and the test or run that covers it.
        exceeded the falling one by 0.36 us, and extraction would widen the gap.
      - moderate
      - In the folded comparator both latch nodes carry the same devices, and the 1 : 5 drains sit on the
-       low-impedance folding nodes. The two delays lie within 0.05 us of each other on the schematic.
+       low-impedance folding nodes. The two delays lie within 0.06 us of each other with the comparator extracted.
      - row comparator_skew (comparator bench, five corners, extracted); row pulse_width at the five
        corners
    * - C6
