@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 JOBS ?= 2
 
-.PHONY: all pattern check test layout layout-png signoff sim cases long-average crossings clean
+.PHONY: all pattern check test layout layout-png signoff sim cases long-average crossings datasheet clean
 
 all: pattern
 
@@ -63,6 +63,13 @@ long-average:
 # JOBS=1 while another simulation is running, so that no more than two run at once
 crossings:
 	$(PYTHON) runs/crossings.py --jobs $(JOBS)
+
+# datasheet tables and plots from the last whole run, named as RUN_NAME, as in:
+# make datasheet RUN=/tmp/clone/build/signoff/regenslicer RUN_NAME="CI run of commit abc1234"
+RUN ?= build/signoff/regenslicer
+RUN_NAME ?= run in $(RUN)
+datasheet:
+	$(PYTHON) -m regenslicer.datasheet $(RUN) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,298 @@
+"""Datasheet tables and plots from the folder of one `signoff run signoff/regenslicer.toml`."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import model, plot, pulses
+from .records import RecordError, read
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "fs_hot"]
+README_START = "<!-- results table: written by python3 -m regenslicer.datasheet -->"
+README_END = "<!-- end of results table -->"
+MODEL_FIGURES = ["pw_error_us", "model_width_us", "transistor_width_us", "noise_mv_rms", "ber", "ber_bits",
+                 "ber_margin_sigma", "acquisition_us", "drift_limit_v_per_ms", "drift_errors", "drift_bits"]
+
+
+def specification(root):
+    """Rows of the locked limits, then the project's own, each as its TOML table."""
+    rows = []
+    for name in ("regenslicer.limits.toml", "regenslicer.toml"):
+        rows += tomllib.loads((root / "signoff" / name).read_text()).get("spec", [])
+    return rows
+
+
+def values(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise RecordError(f"{path}: no such table of values")
+    with path.open() as handle:
+        return list(csv.DictReader(handle))
+
+
+def statuses(run):
+    """Status of each row by its description, as signoff wrote it in table.md."""
+    found = {}
+    for line in (run / "spec" / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8:
+            found[cells[0]] = cells[7]
+    return found
+
+
+def number(value):
+    value = float(value)
+    if value == 0:
+        return "0"
+    if abs(value) < 1e-3 or abs(value) >= 1e5:
+        return f"{value:.2g}"
+    return f"{value:.4g}" if abs(value) < 100 else f"{value:.1f}"
+
+
+def limit(row):
+    if "min" in row and "max" in row:
+        return f"{number(row['min'])} to {number(row['max'])}"
+    return f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
+
+
+def by_corner(row, table):
+    """Text of each corner's figures for one row: the one value, or least to greatest."""
+    cells = []
+    for corner in CORNERS:
+        found = [float(entry["value"]) for entry in table
+                 if entry["row"] == row["name"] and entry["where"].split()[0].rstrip(",") == corner and entry["value"]]
+        if not found:
+            cells.append("")
+        elif min(found) == max(found):
+            cells.append(number(found[0]))
+        else:
+            cells.append(f"{number(min(found))} to {number(max(found))}")
+    return cells
+
+
+def source(row):
+    if row["figure"].startswith("model."):
+        return "model" if row["name"] == "model_ber" else "model, extracted"
+    return "extracted"
+
+
+def characteristics(root, run):
+    """(name, limit, unit, five corner cells, source, status) for every row."""
+    table, status = values(run), statuses(run)
+    rows = []
+    for row in specification(root):
+        rows.append((row["name"] + (" (stretch)" if row.get("stretch") else ""), limit(row), row.get("unit", ""),
+                     by_corner(row, table), source(row), status.get(row.get("about", ""), "not run")))
+    return rows
+
+
+def rst_table(rows, header):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        lines.append("   * - " + (cells[0] or " "))
+        lines += [f"     - {cell or ' '}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def markdown_table(rows, header):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows]
+    return "\n".join(lines) + "\n"
+
+
+def flat(rows):
+    return [[name, bound, unit, *cells, kind, status] for name, bound, unit, cells, kind, status in rows]
+
+
+HEADER = ["Row", "Limit", "Unit", *CORNERS, "Netlist", "Status"]
+
+
+def model_runs(run):
+    """{(corner, amp, depth): (folder, printed figures)} of the model bench's runs."""
+    found = {}
+    for folder in sorted((run / "spec" / "model").glob("*_amp_*_depth_*")):
+        match = re.fullmatch(r"(.+)_amp_([0-9.]+)_depth_([0-9.]+)", folder.name)
+        log = folder / "command.log"
+        if not match or not log.is_file():
+            continue
+        printed = {}
+        for line in log.read_text().splitlines():
+            parts = [part.strip() for part in line.split("=")]
+            if len(parts) == 2:
+                try:
+                    printed[parts[0]] = float(parts[1])
+                except ValueError:
+                    pass
+        found[(match.group(1), float(match.group(2)), float(match.group(3)))] = (folder, printed)
+    return found
+
+
+def model_table(runs):
+    rows = []
+    for corner in CORNERS:
+        for amp, depth in ((0.5, 0.3), (0.5, 1.0), (0.7, 0.3), (0.7, 1.0)):
+            printed = runs.get((corner, amp, depth), (None, {}))[1]
+            rows.append([corner, f"{amp:g} V, {depth:.0%}"] + [number(printed[name]) if name in printed else "not run"
+                                                              for name in MODEL_FIGURES])
+    return rows
+
+
+# plots
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_trips(table, path):
+    plt = pyplot()
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.2))
+    for corner in CORNERS:
+        for axis, row in ((left, "trip_fall"), (right, "hysteresis")):
+            points = sorted((float(entry["where"].split("vavg=")[1]), float(entry["value"]))
+                            for entry in table if entry["row"] == row and entry["where"].startswith(corner + " "))
+            if points:
+                axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
+    left.set(xlabel="forced average (V)", ylabel="average less falling trip (mV)", ylim=(40, 100))
+    right.set(xlabel="forced average (V)", ylabel="hysteresis (mV)", ylim=(15, 45))
+    left.legend(fontsize=7)
+    figure.suptitle("trip points through the test mode, extracted comparator", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def pattern_widths(record, vdd):
+    """(notch width, pulse width) of each notch of a pattern record, in us."""
+    data = read(record, ["mod", "dout"])
+    found = pulses.pulses(data["time"], data["dout"], vdd)
+    pairs = []
+    for start, end in pulses.notches(data["time"], data["mod"]):
+        inside = [pulse for pulse in found if start <= pulse[0] <= end + pulses.GRACE and pulse[1] is not None]
+        if len(inside) == 1:
+            pairs.append(((end - start) * 1e6, (inside[0][1] - inside[0][0]) * 1e6))
+    return pairs
+
+
+def plot_pulse_widths(root, run, path):
+    plt = pyplot()
+    supplies = {corner["name"]: corner["vdd"]
+                for corner in tomllib.loads((root / "signoff" / "regenslicer.limits.toml").read_text())["corner"]}
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    for axis, (amp, depth) in zip(axes, ((0.5, 0.3), (0.7, 1.0))):
+        for corner in CORNERS:
+            record = run / "spec" / "pattern" / f"{corner}_amp_{amp}_depth_{depth}" / "pattern.dat"
+            if record.is_file():
+                pairs = sorted(pattern_widths(record, supplies[corner]))
+                axis.plot(*zip(*pairs), marker="o", markersize=3, label=corner)
+        axis.plot([2, 10], [2, 10], color="0.6", linewidth=0.6, linestyle="--")
+        axis.set(xlabel="notch width (us)", title=f"{amp:g} V peak, {depth:.0%} depth")
+    axes[0].set_ylabel("dout pulse width (us)")
+    axes[0].legend(fontsize=7)
+    figure.suptitle("pulse width against notch width, pattern bench, extracted comparator", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_envelope(runs, path):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(5, 3.4))
+    peaks = np.linspace(0.3, 0.75, 19)
+    for index, corner in enumerate(CORNERS):
+        chosen = [entry for key, entry in runs.items() if key[0] == corner]
+        if not chosen:
+            continue
+        macro = model.Doubler.from_parameters(model.load(chosen[0][0] / "parameters.json"))
+        levels = [macro.steady(peak)[1] * 1e3 for peak in peaks]
+        line, = axis.plot(peaks, levels, linewidth=1, label=f"{corner} model")
+        for (key_corner, amp, _), (folder, _) in runs.items():
+            log = folder / "notch.log"
+            text = log.read_text() if log.is_file() else ""
+            match = re.search(r"^env_preset_mv\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+            if key_corner == corner and match:
+                axis.plot([amp], [float(match.group(1))], marker="o", markersize=4, color=line.get_color())
+    axis.set(xlabel="rf peak (V)", ylabel="idle envelope (mV)")
+    axis.legend(fontsize=7)
+    axis.set_title("envelope level: lines from the model, dots from the transistors' pre-run", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_model_notch(runs, path):
+    plt = pyplot()
+    cases = [("tt", 0.5, 0.3), ("ff_hot", 0.7, 1.0)]
+    figure, axes = plt.subplots(2, len(cases), figsize=(7.5, 4.2), sharex=True,
+                                gridspec_kw={"height_ratios": [3, 1]})
+    for column, key in enumerate(cases):
+        if key not in runs:
+            continue
+        folder, printed = runs[key]
+        macro = model.Macro(model.load(folder / "parameters.json"))
+        time = np.arange(0, 28e-6, model.STEP)
+        env, avg, out = macro.run(time, key[1] * model.notch_modulation(time, [20e-6], 3e-6, key[2]))
+        record = read(folder / "notch.dat", ["mod", "dout"])
+        top, bottom = axes[0][column], axes[1][column]
+        micro = time * 1e6
+        top.plot(micro, env, label="env, model", color="tab:blue")
+        top.plot(micro, avg - macro.comparator.trip_fall, label="falling trip, model", color="tab:red", linestyle="--")
+        top.plot(micro, avg - macro.comparator.trip_fall + macro.comparator.hysteresis, label="rising trip, model",
+                 color="tab:orange", linestyle="--")
+        top.set(xlim=(18, 28), title=f"{key[0]}, {key[1]:g} V, {key[2]:.0%}: pw error {printed.get('pw_error_us', float('nan')):.3f} us")
+        top.title.set_fontsize(8)
+        supply = max(record["dout"])
+        bottom.plot(np.array(record["time"]) * 1e6, np.array(record["dout"]) / supply, color="black", label="transistors")
+        bottom.plot(micro, out, color="tab:green", linestyle="--", label="model")
+        bottom.set(xlabel="time (us)", ylabel="dout")
+    axes[0][0].set_ylabel("V")
+    axes[0][0].legend(fontsize=6)
+    axes[1][0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m regenslicer.datasheet", description=__doc__)
+    parser.add_argument("run", help="the run's folder, build/signoff/regenslicer")
+    parser.add_argument("--name", required=True, help="the run, as the tables name it")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    root, run = Path(args.root), Path(args.run)
+    try:
+        rows = flat(characteristics(root, run))
+        runs = model_runs(run)
+        note = f"Written by python3 -m regenslicer.datasheet from the {args.name}.\n\n"
+        (root / "doc" / "characteristics.rst").write_text(note + rst_table(rows, HEADER))
+        (root / "doc" / "model_figures.rst").write_text(
+            note + rst_table(model_table(runs), ["Corner", "Coil", *MODEL_FIGURES]))
+        readme = (root / "README.md").read_text()
+        if README_START not in readme or README_END not in readme:
+            raise RecordError("README.md has no results table markers")
+        head, rest = readme.split(README_START)
+        _, tail = rest.split(README_END)
+        (root / "README.md").write_text(head + README_START + "\n" + note + markdown_table(rows, HEADER)
+                                        + README_END + tail)
+        table = values(run)
+        plot_trips(table, root / "doc" / "trips.png")
+        plot_pulse_widths(root, run, root / "doc" / "pulse_width.png")
+        plot_envelope(runs, root / "doc" / "envelope.png")
+        plot_model_notch(runs, root / "doc" / "model_notch.png")
+        if plot.main([str(run / "spec" / "pattern" / "tt_amp_0.5_depth_0.3"), str(root / "doc" / "pattern_tt.png")]):
+            return 1
+    except (RecordError, OSError, KeyError, model.ParameterError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
