@@ -17,7 +17,7 @@ all: pattern
 pattern:
 	signoff sim signoff/regenslicer.toml pattern --corner tt --at amp=0.5 --at depth=0.3
 	$(PYTHON) -m regenslicer.pulses bits --vdd 1.8 build/signoff/regenslicer.sim.pattern/spec/pattern/tt_amp_0.5_depth_0.3/pattern.dat
-	$(PYTHON) -m regenslicer.plot build/signoff/regenslicer.sim.pattern/spec/pattern doc/pattern_tt.png
+	$(PYTHON) -m regenslicer.plot build/signoff/regenslicer.sim.pattern/spec/pattern build/pattern_tt.png
 
 # every check: the product code's tests, the drawn blocks, then the whole sign-off of each configuration
 check: test layout signoff

@@ -261,3 +261,67 @@ left avg at 479 and 424 mV, 0.3 to 0.4 V above env. The operating point now uses
 all five corners and agrees with the default solver within 3 nV where both converge. A run stops with an
 error when env is not at its held level, when pbias is more than 5 mV off its pre-run mean, or when avg
 lies more than 50 mV from env, so a failed operating point can never pass as a preset.
+
+Model: detector sweeps of the whole macro
+-----------------------------------------
+
+The first model bench swept the pump and env nodes of the whole macro to take the detector's currents.
+Each DC sweep of 400 points took about 75 s, because the follower and the comparator had to converge at
+every point. The detector's currents do not depend on the next stages, so the sweeps now run on the
+envelope detector and the reference alone (30 sweeps in about 15 s). Only the capacitances on env are
+taken with the next stages attached.
+
+Model: pseudo-resistor table
+----------------------------
+
+At fs_cold, 0.7 V peak and 30% depth the model's pulse was 1.10 us shorter than the transistors'. Its
+average fell 70 mV during the notch. The pseudo-resistor's current had been swept with the follower's
+tail off in the whole macro, and at that corner the sweep alternated from point to point between
+nanoamps and spikes of 30 uA, because the floating follower nodes did not converge. The sweep now runs
+on the averaging filter alone with KLU, where it is smooth and in femtoamps, and the current at zero
+difference is removed because the follower's DC error already holds that leakage.
+
+Model: averager operating point
+-------------------------------
+
+At ss_cold the averager run's operating point put avg 105 mV above env_sel, a state in which the
+follower is out of its loop, and the AC run then found no -3 dB point. The run now sets a nodeset of avg
+at the envelope level and stops with an error when avg lies more than 20 mV from env_sel.
+
+Model: follower equation
+------------------------
+
+A tanh slew limit fitted to the follower's time constant could not give its upward rate. At 185 mV of
+error the follower rose at 0.71 mV/us, faster than the 0.48 mV/us that a linear follower with the same
+time constant would give. The input unit faces a stack of eight, so in weak inversion its output is
+exponential in the error up to about eight times its sink current. The model now uses that equation,
+with the sink current, the ratio and the slope found from the time constant and the rates on two steps.
+The ratio comes out at 7.8 to 8.6.
+
+Model: reverse leakage of the diodes
+------------------------------------
+
+The first doubler model took the clamp and series diodes' forward currents alone, with negative currents
+floored. At ff_hot it put the idle envelope 28 mV (0.5 V peak) and 59 mV (0.7 V peak) above the
+transistors, and the pulse error at 0.7 V and 30% depth reached 0.27 us. At 70 C and the fast corner the
+subthreshold current of the 160 um clamp, with its gate at vss while the pump is positive, takes charge
+off the pump in every cycle. The detector's currents into pump and into env are now taken with their
+signs on a grid of both voltages and interpolated in arcsinh of the current. The ff_hot pulse error fell
+to 0.004 to 0.10 us, and every corner and coil level agrees within 0.18 us.
+
+Model: noise bandwidth
+----------------------
+
+The noise's correlation time was first taken from the ratio of the latch's noise density at 10 Hz to
+its integrated noise, which assumes a single pole. Flicker noise dominates at 10 Hz, so this gave 35 us.
+The model now takes the bandwidth from the -3 dB point of the gain from the hold node to the latch nodes,
+which gives 0.28 us at tt.
+
+Planted fault of the reference's start-up
+-----------------------------------------
+
+With the start-up pfet's gate on pbias, the reference stays at zero current after the supply ramp at
+four corners, and at ff_hot leakage starts it after 50.9 us. The settling measure refuses a current that
+never reaches its live value, so the startup row has no figure at those four corners. signoff counts
+only a row that fails with a figure as a catch. The fault therefore runs the startup bench at all five
+corners and looks for the measure's own message, 'it never settled'.

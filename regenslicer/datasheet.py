@@ -51,7 +51,7 @@ def number(value):
         return "0"
     if abs(value) < 1e-3 or abs(value) >= 1e5:
         return f"{value:.2g}"
-    return f"{value:.4g}" if abs(value) < 100 else f"{value:.1f}"
+    return f"{value:.4g}"
 
 
 def limit(row):
@@ -68,7 +68,7 @@ def by_corner(row, table):
                  if entry["row"] == row["name"] and entry["where"].split()[0].rstrip(",") == corner and entry["value"]]
         if not found:
             cells.append("")
-        elif min(found) == max(found):
+        elif number(min(found)) == number(max(found)):
             cells.append(number(found[0]))
         else:
             cells.append(f"{number(min(found))} to {number(max(found))}")
@@ -76,9 +76,10 @@ def by_corner(row, table):
 
 
 def source(row):
+    """Netlist of a row: every transistor bench holds the extracted comparator and four schematic blocks."""
     if row["figure"].startswith("model."):
-        return "model" if row["name"] == "model_ber" else "model, extracted"
-    return "extracted"
+        return "model" if row["name"] == "model_ber" else "model against comparator extracted"
+    return "comparator extracted"
 
 
 def characteristics(root, run):

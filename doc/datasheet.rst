@@ -1,0 +1,225 @@
+regenslicer datasheet
+=====================
+
+Description
+-----------
+
+regenslicer is an ASK demodulator hard macro for a battery-free 13.56 MHz tag on SKY130. It rectifies
+the coil voltage into an envelope, compares the envelope with its own running average less a designed
+offset, and drives dout high while the carrier is notched. Because the threshold follows the average,
+it tracks the coupling, and an unmodulated carrier never crosses it. The macro draws about 1 uW from
+1.8 V and needs no trimming.
+
+::
+
+                    env              env_sel
+   rf --> envelope_detector --> test_mux --+----------------------> comparator --> dout
+                ^ nbias         ^  ^  |    |                        inp  ^ inn   ^ pbias
+                |            test tin |    +--> averaging_filter --------+       |
+                |                     |            ^ pbias  avg |                |
+                |     tavg <----------+---- (avg, test mode) ---+                |
+                |                                                                |
+          beta_reference -------------------------------------------- pbias ----+
+
+The envelope detector is a two-stage Dickson doubler of diode-connected nfet_01v8_lvt with MIM
+capacitors. A bleed sink mirrored from the reference discharges the 0.17 pF hold capacitor, so env falls
+at 0.08 to 0.19 V/us when the carrier is notched. The averaging filter is a back-to-back pfet_01v8
+pseudo-resistor into about 3.8 pF, with a nanoamp follower in parallel that sets a time constant of 0.3 to
+0.5 ms. The follower sources about eight times more current than it sinks, so a notch pulls the average
+down by only a few millivolts. The comparator has a folded pfet_01v8_lvt input pair whose average-side
+device is five times wider, which puts the falling trip point 75 to 88 mV below the average, and a latch
+of equal pfet units that adds 36 to 38 mV of hysteresis. A beta-multiplier reference on res_high_po biases
+every block, and a transmission-gate multiplexer gives a tester access to the comparator.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf
+     - input
+     - coil node, 0.5 to 0.7 V peak at 13.56 MHz, referred to vss
+   * - dout
+     - output
+     - data, high while a notch is detected, drives one sky130_fd_sc_hd flip-flop input
+   * - test
+     - input
+     - static test select, high for test mode, 1.8 V logic
+   * - tin
+     - input
+     - tester's DC ramp, routed to the comparator's envelope input in test mode
+   * - tavg
+     - inout
+     - average node, forced by the tester in test mode
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground and substrate
+
+Operating conditions
+--------------------
+
+The macro is built from the kit's 1.8 V devices, MIM capacitors and res_high_po resistors, and every
+terminal voltage must stay within the kit's rating for those devices. No stress or lifetime run was made,
+so no absolute maximum ratings beyond the kit's own are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply, vdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - 0 to 70 C
+   * - rf peak, held by the tag's shunt limiter
+     - 0.5 to 0.7 V
+   * - notch depth
+     - 30% to 100% of the carrier amplitude
+   * - notch width
+     - 2 to 10 us, with 100 ns edges
+   * - dout load
+     - one sky130_fd_sc_hd flip-flop D input and about 8 fF of wire
+   * - test
+     - held low in normal operation
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and every row of the project's own is listed with its limit and its
+figures at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and
+capacitance), ff_hot (1.98 V, 70 C, low resistance and capacitance), fs_cold and fs_hot (the kit's fs
+section, slow nfet and fast pfet, at 1.62 V, 0 and 70 C). Where a row runs at several coil levels,
+depths or forced averages, the cell gives the least and the greatest figure. Rows of 30 mismatch samples
+run at tt only.
+
+In every transistor row the comparator is simulated from its extracted layout (capacitance only) and
+the other four blocks from their schematics, with estimated wire loads and junction areas. signoff
+therefore labels each status "on the schematic". Model rows come from the Python model, whose parameters
+are taken from block runs at the same corner with the comparator extracted.
+
+.. include:: characteristics.rst
+
+envelope_level is recorded as out of reach with these diodes (the design notes, Envelope level of the
+MOS doubler), and envelope_floor holds the level that the slicing needs. offset_sigma, the project's
+budget for the falling trip's random offset, is missed, while the specification's random_offset row
+holds. Both stay open in signoff/pending.
+
+Normal operation
+----------------
+
+After the carrier comes on, env rises within a few microseconds and the average follows at its upward
+rate of 0.5 to 0.9 mV/us. Bits are recovered once the average has come within the falling trip of the
+envelope, 0.2 to 1 ms after the carrier comes on (model figures below). A notch pulls env down by the bleed
+until it crosses the falling trip, and dout rises after the comparator's delay. When the carrier returns,
+env recharges within about a microsecond, and dout falls once env has risen past the rising trip and
+the comparator's release delay has passed. The pulse is therefore longer than the notch at full depth,
+where env falls far, and close to it at 30% depth.
+
+.. image:: pattern_tt.png
+
+The pattern bench at tt, 0.5 V peak and 30% depth (rf, env, avg and dout), with the comparator extracted.
+
+.. image:: pulse_width.png
+
+Pulse width against notch width, from the pattern bench's 2, 3, 6 and 10 us notches at every corner.
+
+.. image:: envelope.png
+
+Idle envelope against the rf peak. The lines are the model's level, found from the detector's currents
+measured at each corner, and the dots are the transistors' level at the end of the notch bench's
+pre-run. The pre-run stops before env has fully settled, which accounts for most of the few millivolts
+between the two.
+
+Test mode
+---------
+
+With test high, the multiplexer disconnects env, connects tin to env_sel (the comparator's envelope
+input) and connects the average node to tavg. The tester supplies vdd, leaves rf idle, forces tavg and
+ramps tin, and reads dout at DC.
+
+The procedure for each forced average is as follows:
+
+1. Hold test high, force tavg to the average under test (0.1 to 0.9 V), and start tin 50 mV above it.
+2. Ramp tin down to 150 mV below the average and back at 1 mV/us, recording time, tin and dout.
+3. Write the record as a text file with a header line and three columns (time in seconds, tin and dout
+   in volts), rising in time.
+4. Run ``python3 -m regenslicer.ramp trips RECORD --vdd VDD --vavg AVERAGE``. It prints the falling and
+   rising trip points, trip_fall_mv (the average less the falling trip) and hyst_mv (the rising trip less
+   the falling one). A record that holds only one leg, that never switches, or that is truncated or
+   garbled is refused with an error.
+
+The limits are 40 to 100 mV for trip_fall_mv and 15 to 45 mV for hyst_mv. The ramp's lag adds about 3.5 mV
+to both trips against the static ones, and that lag is part of every figure in this datasheet.
+
+.. image:: trips.png
+
+Trip points and hysteresis through the test mode against the forced average, at every corner.
+
+Model
+-----
+
+regenslicer/model.py is the behavioural model of the macro. It is used for records too long for the
+transistors (bit error rate, power-up with the carrier, coupling drift). Its equations are:
+
+- Tank: the rf peak follows the source's modulation as a single pole with the loaded tank's time
+  constant, 0.132 us.
+- Doubler: the pump node sits at its mean plus 97% of the rf peak times cos(phase). The detector's
+  static currents into pump and into env, measured on a grid of both voltages, are averaged over a
+  carrier cycle and charge the pump and env capacitances. This holds the doubler's level, its
+  bleed-limited fall, the bleed's loss of headroom near 0 V, the reverse leakage of both diodes and the
+  recharge of the coupling capacitor after a notch.
+- Average: the follower's output is sink (e^(e/s) - 1)/(1 + e^(e/s)/K), with e the error, and the
+  pseudo-resistor's measured current is added. The sink, the ratio K and the slope s come from the
+  follower's small-signal time constant and from its rates on two 0.2 V steps.
+- Comparator: the static trips are the ramp's trips less the lag that the delays give on a 1 mV/us ramp.
+  Past a trip, the decision progresses at 1/delay(overdrive), with the delays measured on steps of 2 to
+  120 mV, and dout flips when the progress reaches 1. The progress restarts whenever the input goes back
+  across.
+- Noise: the comparator's input-referred noise is an estimate from .noise. The output noise between the
+  latch nodes, integrated from 10 Hz to 1 GHz, is divided by the low-frequency gain from the hold node.
+  The model adds it to env as seeded first-order noise with the bandwidth of that gain. ngspice's devices
+  are silent in transient, so the estimate is not checked against a transient run.
+
+The model bench (regenslicer/model_bench.py, bench model in signoff/regenslicer.toml) runs these block
+runs at each corner and coil level: the tank, the detector's current grid and capacitances, the
+averager with the follower on and off, the comparator's ramp and steps, and the .noise run. It then runs
+the notch bench's deck for a 3 us notch on the transistors and the same notch in the model. It prints
+pw_error_us, the magnitude of the model's pulse width less the transistors'. Every parameter in the file
+that it writes (parameters.json in the run's folder) has a name, a unit and the block run that gave it,
+and a missing or garbled parameter stops the bench with an error.
+
+.. image:: model_notch.png
+
+The 3 us notch in the model (env and both trips) and dout from the model and the transistors, at tt with
+0.5 V peak and 30% depth, and at ff_hot with 0.7 V peak and full depth.
+
+The model's figures at every corner are below. All are model figures. ber counts errors over the bits
+decided, which is 64 random bits of 3 us notches under 32 seeded noise sequences, and ber_margin_sigma is
+the smallest decision margin of a notch over the noise estimate. acquisition_us is the start of the first
+bit after which every bit of a repeated 1011 0011 frame is recovered, with the carrier, env and the
+average starting at zero. drift_limit_v_per_ms is the fastest fall of the rf peak that the average
+follows with the falling trip still 20 mV below env, which the follower's sink current sets. drift_errors
+counts bit errors while the rf peak moves by 50 mV and back at 80% of that limit.
+
+.. include:: model_figures.rst
+
+A coupling that falls faster than drift_limit_v_per_ms (0.03 to 0.07 V/ms of rf peak) leaves the average
+above env by more than the falling trip, and dout then reports notches that were not sent until the
+average catches up. A rising coupling is followed eight times faster.
+
+Layout
+------
+
+The comparator is drawn (layout/comparator.tcl) with its 1 : 5 input pair in common centroid, the latch
+units and the folding sinks interdigitated, and tap rings. It is about 69 by 43 um, has no DRC error,
+matches its schematic, and carries 396 fF of extracted wiring. The other four blocks and the top level
+are not drawn yet.
+
+.. image:: comparator_layout.png

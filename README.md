@@ -40,45 +40,50 @@ and ramp the comparator input.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on commit b71156d in a clean clone with an empty
-HOME, on 2026-12-24 (runs/ci.md). `signoff run signoff/regenslicer.toml` ended SIGNOFF OPEN and
-`signoff run signoff/comparator.toml` ended SIGNOFF PASS. In every row the comparator is simulated from
-its extracted layout (capacitance only) and the other four blocks from their schematics, with estimated
-wire loads and junction areas, which is why signoff labels each status "on the schematic". The corners
-are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and capacitance), ff_hot (1.98 V, 70 C, low
+The table below comes from RUN_PLACEHOLDER. In every transistor row the comparator is simulated from its
+extracted layout (capacitance only) and the other four blocks from their schematics, with estimated wire
+loads and junction areas, which is why signoff labels each status "on the schematic". model_agreement
+compares the Python model with those transistors, and model_ber is the model's alone. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and capacitance), ff_hot (1.98 V, 70 C, low
 resistance and capacitance), fs_cold and fs_hot (the kit's fs section, slow nfet and fast pfet, at
-1.62 V, 0 and 70 C). Mismatch is 30 fixed-seed samples at tt.
+1.62 V, 0 and 70 C). Mismatch is 30 fixed-seed samples at tt. Where a row runs at several coil levels,
+depths or forced averages, a cell gives the least and the greatest figure. The same table, with the
+model's figures, is in the datasheet (doc/datasheet.rst).
 
-| Row | Limit | Measured (worst first) | Where | Status |
-|---|---|---|---|---|
-| function_tt, pattern at tt | 0 bit errors | 0 | tt, 0.5 and 0.7 V, 30% and 100% | met |
-| pattern_weak | 0 bit errors | 0 | five corners, 0.5 V, 30% | met |
-| pattern_strong | 0 bit errors | 0 | five corners, 0.7 V, 100% | met |
-| pulse_width, 3 us notch | 2 to 4 us | 3.82 us, least 2.60 us | ff_hot 0.7 V 100%, ss_cold 0.5 V 30% | met |
-| trip_fall | 40 to 100 mV | 88.4 mV, least 75.4 mV | fs_hot 0.9 V, ss_cold 0.1 V | met |
-| hysteresis | 15 to 45 mV | 38.3 mV, least 35.7 mV | fs_hot 0.9 V, ss_cold 0.1 V | met |
-| random_offset, every sample | at most 20 mV | 9.9 mV | tt, 30 samples | met |
-| quiescent_power | at most 2.0 uW | 0.988 uW | tt | met |
-| startup, reference settling | at most 50 us | 1.17 us | ss_cold | met |
-| follower_margin | at least 60 deg | 87.9 deg | ff_hot | met |
-| reference_current (stretch) | 60 to 160 nA | 82.5 to 128.5 nA | ss_cold, ff_hot | met |
-| model_agreement | at most 0.3 us | not measured | | open, no model yet |
-| model_ber (stretch) | below 1e-3 | not measured | | open, no model yet |
-| carrier_weak, bench's rf peak | 490 to 510 mV | 500.4 to 500.6 mV | five corners | met |
-| carrier_strong, bench's rf peak | 686 to 714 mV | 700.6 to 700.9 mV | five corners | met |
-| envelope_level at 0.5 V peak | at least 450 mV | 139.6 mV, up to 441.2 mV | fs_cold, ff_hot | missed, out of reach with these diodes |
-| envelope_floor at 0.5 V peak | at least 130 mV | 139.6 mV | fs_cold | met |
-| envelope_ripple | at most 25 mV | 21.1 mV | ff_hot 0.7 V | met |
-| envelope_well | at most 1 nA | 0 nA | five corners | met |
-| average_dc | at most 5 mV | 3.03 mV | fs_cold | met |
-| average_settling, 2 ms after a step | at most 10 mV | 6.35 mV | ss_cold | met |
-| average_train | at most 10 mV | 7.19 mV | ff_hot | met |
-| follower_offset, sigma | at most 2 mV | 1.54 mV | tt, 30 samples | met |
-| comparator_skew, 20 mV overdrive | at most 0.3 us | 0.058 us | fs_cold 0.9 V | met |
-| comparator_headroom, inp at 0 V | at least 100 mV | 157 mV | fs_hot 0.9 V | met |
-| offset_sigma, falling trip | at most 4 mV | 5.29 mV | tt, 30 samples | missed, listed as open |
+<!-- results table: written by python3 -m regenslicer.datasheet -->
+Written by python3 -m regenslicer.datasheet from the trial run.
 
-The first eleven rows are the specification's (follower_margin is the lock's stability row), and the
+| Row | Limit | Unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | at most 0 |  | 0 |  |  |  |  | comparator extracted | met on the schematic |
+| pattern_weak | at most 0 |  | 0 | 0 | 0 | 0 | 0 | comparator extracted | met on the schematic |
+| pattern_strong | at most 0 |  | 0 | 0 | 0 | 0 | 0 | comparator extracted | met on the schematic |
+| pulse_width | 2 to 4 | us | 2.927 to 3.627 | 2.599 to 3.39 | 3.151 to 3.823 | 2.655 to 3.526 | 2.604 to 3.425 | comparator extracted | met on the schematic |
+| trip_fall | 40 to 100 | mV | 78.6 to 80.51 | 75.4 to 77.34 | 83.91 to 85.95 | 78.84 to 80.42 | 85.95 to 88.37 | comparator extracted | met on the schematic |
+| hysteresis | 15 to 45 | mV | 36.17 to 37.32 | 35.67 to 36.99 | 36.88 to 37.99 | 35.69 to 36.76 | 37.03 to 38.26 | comparator extracted | met on the schematic |
+| random_offset | at most 20 | mV | 0.243 to 9.886 |  |  |  |  | comparator extracted | met on the schematic |
+| quiescent_power | at most 2 | uW | 0.9875 |  |  |  |  | comparator extracted | met on the schematic |
+| startup | at most 50 | us | 0.075 | 1.175 | 0.015 | 0.675 | 0.035 | comparator extracted | met on the schematic |
+| model_agreement | at most 0.3 | us | 0.0027 to 0.0772 | 0.1064 to 0.1791 | 0.0044 to 0.0991 | 0.0006 to 0.0949 | 0.027 to 0.1659 | model against comparator extracted | not measured |
+| follower_margin | at least 60 | deg | 88.12 | 88.31 | 87.94 | 88.28 | 88.24 | comparator extracted | met on the schematic |
+| model_ber (stretch) | at most 0.001 |  | 0 | 0 | 0 | 0 | 0 | model | not measured (stretch) |
+| reference_current (stretch) | 60 to 160 | nA | 100.1 | 82.51 | 128.5 | 91.4 | 109 | comparator extracted | met on the schematic (stretch) |
+| carrier_weak | 490 to 510 | mV | 500.6 | 500.6 | 500.5 | 500.4 | 500.6 | comparator extracted | met on the schematic |
+| carrier_strong | 686 to 714 | mV | 700.9 | 700.8 | 700.6 | 700.8 | 700.8 | comparator extracted | met on the schematic |
+| envelope_level | at least 450 | mV | 277.1 | 157.3 | 441.2 | 139.6 | 284.9 | comparator extracted | missed on the schematic |
+| envelope_floor | at least 130 | mV | 277.1 | 157.3 | 441.2 | 139.6 | 284.9 | comparator extracted | met on the schematic |
+| envelope_ripple | at most 25 | mV | 14.2 to 18.17 | 12.37 to 15.91 | 16.78 to 21.14 | 13.61 to 17.66 | 14.35 to 18.24 | comparator extracted | met on the schematic |
+| envelope_well | at most 1 | nA | 0 | 0 | 0 | 0 | 0 | comparator extracted | met on the schematic |
+| average_dc | at most 5 | mV | 1.282 | 1.15 | 2.823 | 3.034 | 1.706 | comparator extracted | met on the schematic |
+| average_settling | at most 10 | mV | 2.491 | 6.354 | 2.811 | 1.349 | 2.907 | comparator extracted | met on the schematic |
+| average_train | at most 10 | mV | 5.188 | 4.035 | 7.185 | 4.769 | 6 | comparator extracted | met on the schematic |
+| follower_offset | at most 2 | mV | 1.543 |  |  |  |  | comparator extracted | met on the schematic |
+| comparator_skew | at most 0.3 | us | 0.04554 to 0.05209 | 0.04291 to 0.0556 | 0.04063 to 0.04571 | 0.05209 to 0.05779 | 0.03581 to 0.04501 | comparator extracted | met on the schematic |
+| comparator_headroom | at least 100 | mV | 386.2 to 410.5 | 490 to 511.9 | 251.3 to 281 | 293.9 to 316.8 | 157.1 to 186 | comparator extracted | met on the schematic |
+| offset_sigma | at most 4 | mV | 5.292 |  |  |  |  | comparator extracted | missed on the schematic |
+<!-- end of results table -->
+
+The rows down to reference_current are the locked rows (follower_margin is the stability row), and the
 rest are the project's own rows from the design reviews. The extracted comparator switches in 1.25 to
 1.90 us at 20 mV of overdrive (ff_hot to ss_cold), about twice its schematic delay, with both edges
 within 0.06 us of each other. In its own configuration the comparator has no DRC error, matches its
@@ -91,12 +96,20 @@ depth while the specification's 2 to 4 us holds. The reason is in the design not
 3 us notch). The crossings outside the locked corners are in runs/crossings.md, and the check of the
 average's preset against a long run is in runs/average_preset.md.
 
+The Python model (regenslicer/model.py) takes its parameters from block runs that its command bench makes
+at each corner, and its 3 us notch agrees with the transistors within the figures of model_agreement
+above. Its long-record figures (bit error rate with the .noise estimate, acquisition time from carrier
+on, and the coupling drift limit) are in the datasheet, labelled as model figures. Two planted circuit
+faults are caught in the same run: the bleed built from one reference unit (tests/faults/bleed_one_unit.patch)
+by pulse_width, and the start-up pfet's gate on pbias (tests/faults/startup_gate_on_pbias.patch) by the
+startup bench, which reports that the reference never settled.
+
 The open items, each with its reason, are in signoff/pending, which CI prints.
 
 ![rf, env, avg and dout of the pattern bench at tt](doc/pattern_tt.png)
 
-The plot above is the pattern bench at tt, 0.5 V peak and 30% depth, on the schematic, written by
-`make pattern`.
+The plot above is the pattern bench at tt, 0.5 V peak and 30% depth, from the same run, written by
+`make datasheet`.
 
 ## Getting started
 
@@ -117,13 +130,14 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 
 | Target | Runs |
 |---|---|
-| make pattern | the pattern bench at tt, 0.5 V peak and 30% depth, printing the sent and recovered bits and writing doc/pattern_tt.png |
+| make pattern | the pattern bench at tt, 0.5 V peak and 30% depth, printing the sent and recovered bits and writing build/pattern_tt.png |
 | make check | pytest, the layouts, then `signoff run` on every configuration in signoff/ |
 | make layout | builds each drawn block from its script in layout/ into build/layout (the .mag and GDS are never committed) |
 | make layout-png | the layout plots in doc/, such as doc/comparator_layout.png |
 | make sim BENCH=ramp CORNER=ss_cold AT="vavg=0.4" | one bench at one corner, with any bench parameters |
 | make cases | regenerates the synthetic records in tests/cases/ from tests/cases/make_cases.py |
 | make long-average | 4 ms of unmodulated carrier at fs_cold with avg started 20 mV below its preset, which checks the preset of the pattern and notch benches (runs/average_preset.md); 30 to 40 minutes |
+| make datasheet RUN=... RUN_NAME=... | the datasheet's tables (doc/characteristics.rst, doc/model_figures.rst), the README's results table and the plots in doc/ from one whole run's folder |
 | make crossings | the shortest bench of each block at the six crossings outside the lock, in a scratch clone of the current commit, writing runs/crossings.md (JOBS=1 runs one simulation at a time) |
 
 ## Layout
@@ -146,8 +160,8 @@ other four blocks and the top level are not drawn yet.
 | circuit/ | one hand-written subcircuit per block, and the top level regenslicer.spice |
 | layout/ | the Magic script of each drawn block, and the plot script |
 | benches/ | ngspice decks of every row, with the carrier, pad and output-load fragments |
-| regenslicer/ | the pulse counter, the ramp-record procedure and the settling measure, run as the benches' post scripts |
+| regenslicer/ | the pulse counter, the ramp-record procedure and the settling measure, run as the benches' post scripts; the behavioural model and its bench; the datasheet's generator |
 | tests/ | pytest of the product code, with its synthetic records in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations (the macro's and the comparator's), the copy of the locked limits, and the open items |
-| doc/ | the design review, the design notes and the plots |
+| doc/ | the datasheet, the design review, the design notes and the plots |
 | runs/ | wall times of the benches and of CI, the recorded attempts on the envelope level, the long run of the average and the crossings, with the commands that made them, and the crossing script |
