@@ -212,7 +212,12 @@ counts bit errors while the rf peak moves by 50 mV and back at 80% of that limit
 
 A coupling that falls faster than drift_limit_v_per_ms (0.03 to 0.07 V/ms of rf peak) leaves the average
 above env by more than the falling trip, and dout then reports notches that were not sent until the
-average catches up. A rising coupling is followed eight times faster.
+average catches up. A rising coupling is slewed eight times faster, but for small errors the average lags
+a rising env by its time constant times env's rate. At ss_cold, 0.5 V peak and 30% depth that lag reached
+about 25 mV on the rising leg of the drift record, and 15 of its 237 notches were missed, because the
+envelope there is only 157 mV and a 30% notch has little depth to spare. Every other corner and coil level
+recovered every bit of its drift record. At that corner a rising coupling must therefore stay well below
+0.028 V/ms of rf peak. This is a model figure and no transistor run checks it.
 
 Layout
 ------

@@ -40,7 +40,8 @@ and ramp the comparator input.
 
 ## Results
 
-The table below comes from RUN_PLACEHOLDER. In every transistor row the comparator is simulated from its
+The table below comes from the CI run of `.ci/run` on commit 00d3afb in a clean clone with an empty HOME, on
+2026-12-24 (runs/ci.md). In every transistor row the comparator is simulated from its
 extracted layout (capacitance only) and the other four blocks from their schematics, with estimated wire
 loads and junction areas, which is why signoff labels each status "on the schematic". model_agreement
 compares the Python model with those transistors, and model_ber is the model's alone. The corners are tt
@@ -51,7 +52,7 @@ depths or forced averages, a cell gives the least and the greatest figure. The s
 model's figures, is in the datasheet (doc/datasheet.rst).
 
 <!-- results table: written by python3 -m regenslicer.datasheet -->
-Written by python3 -m regenslicer.datasheet from the trial run.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -64,9 +65,9 @@ Written by python3 -m regenslicer.datasheet from the trial run.
 | random_offset | at most 20 | mV | 0.243 to 9.886 |  |  |  |  | comparator extracted | met on the schematic |
 | quiescent_power | at most 2 | uW | 0.9875 |  |  |  |  | comparator extracted | met on the schematic |
 | startup | at most 50 | us | 0.075 | 1.175 | 0.015 | 0.675 | 0.035 | comparator extracted | met on the schematic |
-| model_agreement | at most 0.3 | us | 0.0027 to 0.0772 | 0.1064 to 0.1791 | 0.0044 to 0.0991 | 0.0006 to 0.0949 | 0.027 to 0.1659 | model against comparator extracted | not measured |
+| model_agreement | at most 0.3 | us | 0.0027 to 0.0772 | 0.1064 to 0.1791 | 0.0044 to 0.0991 | 0.0006 to 0.0949 | 0.027 to 0.1659 | model against comparator extracted | met on the schematic |
 | follower_margin | at least 60 | deg | 88.12 | 88.31 | 87.94 | 88.28 | 88.24 | comparator extracted | met on the schematic |
-| model_ber (stretch) | at most 0.001 |  | 0 | 0 | 0 | 0 | 0 | model | not measured (stretch) |
+| model_ber (stretch) | at most 0.001 |  | 0 | 0 | 0 | 0 | 0 | model | met on the schematic (stretch) |
 | reference_current (stretch) | 60 to 160 | nA | 100.1 | 82.51 | 128.5 | 91.4 | 109 | comparator extracted | met on the schematic (stretch) |
 | carrier_weak | 490 to 510 | mV | 500.6 | 500.6 | 500.5 | 500.4 | 500.6 | comparator extracted | met on the schematic |
 | carrier_strong | 686 to 714 | mV | 700.9 | 700.8 | 700.6 | 700.8 | 700.8 | comparator extracted | met on the schematic |
