@@ -155,8 +155,9 @@ The procedure for each forced average is as follows:
    the falling one). A record that holds only one leg, that never switches, or that is truncated or
    garbled is refused with an error.
 
-The limits are 40 to 100 mV for trip_fall_mv and 15 to 45 mV for hyst_mv. The ramp's lag adds about 3.5 mV
-to both trips against the static ones, and that lag is part of every figure in this datasheet.
+The limits are 40 to 100 mV for trip_fall_mv and 15 to 45 mV for hyst_mv. At 1 mV/us the comparator's
+delay moves each trip about 3.5 mV past its static level (the model's figure at tt), and the trip figures
+of this datasheet include that lag.
 
 .. image:: trips.png
 
@@ -183,7 +184,8 @@ transistors (bit error rate, power-up with the carrier, coupling drift). Its equ
   120 mV, and dout flips when the progress reaches 1. The progress restarts whenever the input goes back
   across.
 - Noise: the comparator's input-referred noise is an estimate from .noise. The output noise between the
-  latch nodes, integrated from 10 Hz to 1 GHz, is divided by the low-frequency gain from the hold node.
+  latch nodes, integrated from 10 Hz to 1 GHz, is divided by the low-frequency gain from the pump node,
+  which drives the hold node through the series diode with env held at the falling trip.
   The model adds it to env as seeded first-order noise with the bandwidth of that gain. ngspice's devices
   are silent in transient, so the estimate is not checked against a transient run.
 
@@ -211,8 +213,8 @@ counts bit errors while the rf peak moves by 50 mV and back at 80% of that limit
 .. include:: model_figures.rst
 
 A coupling that falls faster than drift_limit_v_per_ms (0.03 to 0.07 V/ms of rf peak) leaves the average
-above env by more than the falling trip, and dout then reports notches that were not sent until the
-average catches up. A rising coupling is slewed eight times faster, but for small errors the average lags
+above env by more than the falling trip, and dout then goes high with no notch sent until the average
+catches up. A rising coupling is slewed eight times faster, but for small errors the average lags
 a rising env by its time constant times env's rate. At ss_cold, 0.5 V peak and 30% depth that lag reached
 about 25 mV on the rising leg of the drift record, and 15 of its 237 notches were missed, because the
 envelope there is only 157 mV and a 30% notch has little depth to spare. Every other corner and coil level

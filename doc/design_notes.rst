@@ -296,7 +296,7 @@ error the follower rose at 0.71 mV/us, faster than the 0.48 mV/us that a linear 
 time constant would give. The input unit faces a stack of eight, so in weak inversion its output is
 exponential in the error up to about eight times its sink current. The model now uses that equation,
 with the sink current, the ratio and the slope found from the time constant and the rates on two steps.
-The ratio comes out at 7.8 to 8.6.
+The ratio comes out at 7.7 to 9.0 (CI run of 00d3afb).
 
 Model: reverse leakage of the diodes
 ------------------------------------

@@ -152,6 +152,14 @@ def pyplot():
     return plt
 
 
+def finish(figure, path, title=None):
+    if title:
+        figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot().close(figure)
+
+
 def plot_trips(table, path):
     plt = pyplot()
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.2))
@@ -159,15 +167,13 @@ def plot_trips(table, path):
         for axis, row in ((left, "trip_fall"), (right, "hysteresis")):
             points = sorted((float(entry["where"].split("vavg=")[1]), float(entry["value"]))
                             for entry in table if entry["row"] == row and entry["where"].startswith(corner + " "))
-            if points:
-                axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
+            if not points:
+                raise RecordError(f"the run holds no {row} figures at {corner}")
+            axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
     left.set(xlabel="forced average (V)", ylabel="average less falling trip (mV)", ylim=(40, 100))
     right.set(xlabel="forced average (V)", ylabel="hysteresis (mV)", ylim=(15, 45))
     left.legend(fontsize=7)
-    figure.suptitle("trip points through the test mode, extracted comparator", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    finish(figure, path, "trip points through the test mode, extracted comparator")
 
 
 def pattern_widths(record, vdd):
@@ -190,27 +196,25 @@ def plot_pulse_widths(root, run, path):
     for axis, (amp, depth) in zip(axes, ((0.5, 0.3), (0.7, 1.0))):
         for corner in CORNERS:
             record = run / "spec" / "pattern" / f"{corner}_amp_{amp}_depth_{depth}" / "pattern.dat"
-            if record.is_file():
-                pairs = sorted(pattern_widths(record, supplies[corner]))
-                axis.plot(*zip(*pairs), marker="o", markersize=3, label=corner)
+            pairs = sorted(pattern_widths(record, supplies[corner]))
+            if not pairs:
+                raise RecordError(f"{record}: no notch with exactly one pulse")
+            axis.plot(*zip(*pairs), marker="o", markersize=3, label=corner)
         axis.plot([2, 10], [2, 10], color="0.6", linewidth=0.6, linestyle="--")
         axis.set(xlabel="notch width (us)", title=f"{amp:g} V peak, {depth:.0%} depth")
     axes[0].set_ylabel("dout pulse width (us)")
     axes[0].legend(fontsize=7)
-    figure.suptitle("pulse width against notch width, pattern bench, extracted comparator", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    finish(figure, path, "pulse width against notch width, pattern bench, extracted comparator")
 
 
 def plot_envelope(runs, path):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(5, 3.4))
     peaks = np.linspace(0.3, 0.75, 19)
-    for index, corner in enumerate(CORNERS):
+    for corner in CORNERS:
         chosen = [entry for key, entry in runs.items() if key[0] == corner]
         if not chosen:
-            continue
+            raise RecordError(f"the run holds no model bench run at {corner}")
         macro = model.Doubler.from_parameters(model.load(chosen[0][0] / "parameters.json"))
         levels = [macro.steady(peak)[1] * 1e3 for peak in peaks]
         line, = axis.plot(peaks, levels, linewidth=1, label=f"{corner} model")
@@ -223,9 +227,7 @@ def plot_envelope(runs, path):
     axis.set(xlabel="rf peak (V)", ylabel="idle envelope (mV)")
     axis.legend(fontsize=7)
     axis.set_title("envelope level: lines from the model, dots from the transistors' pre-run", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    finish(figure, path)
 
 
 def plot_model_notch(runs, path):
@@ -235,7 +237,7 @@ def plot_model_notch(runs, path):
                                 gridspec_kw={"height_ratios": [3, 1]})
     for column, key in enumerate(cases):
         if key not in runs:
-            continue
+            raise RecordError(f"the run holds no model bench run at {key[0]}, {key[1]:g} V, {key[2]:.0%}")
         folder, printed = runs[key]
         macro = model.Macro(model.load(folder / "parameters.json"))
         time = np.arange(0, 28e-6, model.STEP)
@@ -256,9 +258,7 @@ def plot_model_notch(runs, path):
     axes[0][0].set_ylabel("V")
     axes[0][0].legend(fontsize=6)
     axes[1][0].legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    finish(figure, path)
 
 
 def main(argv=None):
