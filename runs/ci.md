@@ -18,3 +18,7 @@ both circuit faults caught, and two spec rows open, each in signoff/pending (env
 offset_sigma). model_agreement was met at every corner and coil level, at 0.179 us at most (ss_cold,
 0.5 V peak, 30% depth). The README's results table and the datasheet's tables were written from this
 run's folder by `make datasheet`.
+
+CI ran a second time the same way on commit 1a4f53c, after review fixes to the datasheet's generator and
+text. It exited 0 in 785 s with the same verdicts, 61 tests passed, and a spec/values.csv identical to
+that of the run on 00d3afb, so the tables that name that run hold for 1a4f53c as well.
