@@ -6,7 +6,7 @@ CORNER ?= tt
 AT ?=
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 JOBS ?= 2
 
 .PHONY: all pattern check test layout layout-png signoff sim cases long-average crossings datasheet clean
@@ -14,7 +14,7 @@ JOBS ?= 2
 all: pattern
 
 # main job: the pattern at the typical corner, with its plot
-pattern:
+pattern: layout
 	signoff sim signoff/regenslicer.toml pattern --corner tt --at amp=0.5 --at depth=0.3
 	$(PYTHON) -m regenslicer.pulses bits --vdd 1.8 build/signoff/regenslicer.sim.pattern/spec/pattern/tt_amp_0.5_depth_0.3/pattern.dat
 	$(PYTHON) -m regenslicer.plot build/signoff/regenslicer.sim.pattern/spec/pattern build/pattern_tt.png
@@ -49,14 +49,14 @@ signoff: layout
 	@for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # one bench at one corner, as in: make sim BENCH=pattern CORNER=ss_cold AT="amp=0.5 depth=0.3"
-sim:
+sim: layout
 	signoff sim signoff/regenslicer.toml $(BENCH) --corner $(CORNER) $(foreach value,$(AT),--at $(value))
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 # the preset of avg against 4 ms of carrier at fs_cold, 30 to 40 minutes on one core
-long-average:
+long-average: layout
 	signoff sim signoff/regenslicer.toml long_average --corner fs_cold --at amp=0.5 -j 1 --out build/long_average
 
 # shortest bench of each block at the crossings outside the lock, in a scratch clone

@@ -1,11 +1,5 @@
-units internal
-snap internal
-set top comparator
-set out build/layout
-file mkdir $out
-cd $out
-file delete $top.mag $top.gds
-cellname rename (UNNAMED) $top
+source layout/draw.tcl
+begin comparator
 
 # unit sizes
 set pair_unit {w 8 l 1.6}
@@ -80,118 +74,6 @@ set sink_order {vss_dummy sd sl sr sl sr sl sr sr sh sl sr sl sr sl sl sr vss_du
 
 # risers beyond each end of the pair array, by distance from the end column
 set end_risers {foldr 0.0 tail 1.2 inn 2.4}
-
-# drawing helpers
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# a manhattan path through x y pairs, each segment extended by half its width
-proc wire {layer width args} {
-    set half [expr {$width / 2.0}]
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    }
-}
-
-proc via {kind x y} {
-    set half [dict get {via1 0.13 via2 0.14} $kind]
-    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    sky130::${kind}_draw
-}
-
-proc note {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-}
-
-proc export {name index layer x y} {
-    note $name $layer $x $y
-    port make $index
-}
-
-# substrate or well taps along a path, n or p
-proc taps {kind args} {
-    foreach {layer width} [list ${kind}sd 0.5 ${kind}sc 0.17 li 0.33 mcon 0.17 m1 0.34] {
-        wire $layer $width {*}$args
-    }
-}
-
-proc ring {kind x1 y1 x2 y2} {
-    foreach side [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
-                      [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
-        taps $kind {*}$side
-    }
-}
-
-# device generators
-# the generator centres a cell on its bounding box rather than on its gate, so the
-# gate, the contact strips and the gate contact of each generated cell are measured
-proc generate {type args} {
-    box 0 0 0 0
-    magic::gencell sky130::$type probe {*}$args
-    select cell probe
-    set def [cellname list self]
-    delete
-    if {![info exists ::geometry($def)]} {
-        load $def
-        box values -100000 -100000 100000 100000
-        set found {}
-        foreach layers {allfets pdc,ndc pc} {
-            select area $layers
-            lappend found {*}[lmap value [select bbox] {expr {$value * 0.005}}]
-            select clear
-        }
-        load $::top
-        lassign $found gx1 gy1 gx2 gy2 dx1 dy1 dx2 dy2 px1 py1 px2 py2
-        set half [expr {[dict get $sky130::ruleset contact_size] / 2.0}]
-        set cx [expr {($gx1 + $gx2) / 2.0}]
-        set cy [expr {($gy1 + $gy2) / 2.0}]
-        set strip [list [expr {$dy1 - $cy}] [expr {$dy2 - $cy}]]
-        set pad [expr {($py1 + $py2) / 2.0 - $cy}]
-        set ::geometry($def) [dict create centre [list $cx $cy] \
-            west [list [expr {$dx1 + $half - $cx}] {*}$strip] \
-            east [list [expr {$dx2 - $half - $cx}] {*}$strip] \
-            gate [list 0.0 $pad $pad]]
-    }
-    return $def
-}
-
-# one finger, with its gate contact above (1) or below (-1)
-proc unit {type size side} {
-    set contacts [dict get {1 {topc 1 botc 0} -1 {topc 0 botc 1}} $side]
-    return [generate $type {*}$size nf 1 guard 0 {*}$contacts]
-}
-
-proc pad_offset {def} {
-    return [lindex [dict get $::geometry($def) gate] 1]
-}
-
-# places a generated cell with its gate centre at x y, and records each terminal
-# as its x and the span of y where a via can land
-proc place {name def x y} {
-    lassign [dict get $::geometry($def) centre] cx cy
-    getcell $def child 0 0 parent [um [expr {$x - $cx}]] [um [expr {$y - $cy}]]
-    identify $name
-    dict set ::centres $name [list $x $y]
-    foreach terminal {west east gate} {
-        lassign [dict get $::geometry($def) $terminal] dx low high
-        dict set ::pins $name $terminal \
-            [list [expr {$x + $dx}] [expr {$y + $low}] [expr {$y + $high}]]
-    }
-}
-
-proc pin {name terminal} {
-    return [lindex [dict get $::pins $name $terminal] 0]
-}
 
 # buses
 # a bus is a metal 2 strap at a fixed y, drawn last across every tap and riser on it.
@@ -330,29 +212,6 @@ proc straps {} {
         set ys [lassign $::lines($key) x]
         wire $::line_layer($key) [expr {$::line_layer($key) eq "m3" ? 0.5 : 0.3}] \
             $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
-    }
-}
-
-# shorts a dummy's contacts and gate on metal 1, so LVS drops it
-proc tie {name} {
-    lassign [dict get $::centres $name] x y
-    set pad [lindex [dict get $::pins $name gate] 1]
-    set edge [expr {$pad > $y ? 0.115 : -0.115}]
-    rect m1 [expr {[pin $name west] - 0.115}] $y [expr {[pin $name east] + 0.115}] [expr {$pad + $edge}]
-}
-
-# a changed order must keep the matched units on one centroid
-proc centroid {names} {
-    set sums {0.0 0.0}
-    foreach name $names {
-        set sums [lmap sum $sums value [dict get $::centres $name] {expr {$sum + $value}}]
-    }
-    return [lmap sum $sums {format %.3f [expr {$sum / [llength $names]}]}]
-}
-
-proc matched {first second} {
-    if {[centroid $::members($first)] ne [centroid $::members($second)]} {
-        error "$first centroid [centroid $::members($first)] differs from $second centroid [centroid $::members($second)]"
     }
 }
 
@@ -620,11 +479,4 @@ note left metal2 $outside [bus_y left]
 note right metal2 $outside [bus_y right]
 note single metal2 [expr {([pin n0 gate] + [pin n1 gate]) / 2.0}] [bus_y single]
 
-# checks and output
-select top cell
-drc check
-drc catchup
-puts "$top: [drc list count total] Magic DRC errors"
-writeall force
-gds write $top
-quit -noprompt
+finish
