@@ -75,20 +75,35 @@ def by_corner(row, table):
     return cells
 
 
-def source(row):
-    """Netlist of a row: every transistor bench holds the extracted comparator and four schematic blocks."""
+BLOCKS = ["envelope_detector", "test_mux", "averaging_filter", "comparator", "beta_reference"]
+
+
+def extracted(root):
+    """Text naming the blocks that the configuration simulates from their layouts."""
+    cells = tomllib.loads((root / "signoff" / "regenslicer.toml").read_text()).get("cell", [])
+    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    if not drawn:
+        return "schematic"
+    if sorted(drawn) == sorted(BLOCKS):
+        return "five blocks extracted"
+    return ", ".join(name for name in BLOCKS if name in drawn) + " extracted"
+
+
+def source(row, netlist):
+    """Netlist of a row: the model, or the transistor benches with the drawn blocks extracted."""
     if row["figure"].startswith("model."):
-        return "model" if row["name"] == "model_ber" else "model against comparator extracted"
-    return "comparator extracted"
+        return "model" if row["name"] == "model_ber" else f"model against {netlist}"
+    return netlist
 
 
 def characteristics(root, run):
     """(name, limit, unit, five corner cells, source, status) for every row."""
     table, status = values(run), statuses(run)
+    netlist = extracted(root)
     rows = []
     for row in specification(root):
         rows.append((row["name"] + (" (stretch)" if row.get("stretch") else ""), limit(row), row.get("unit", ""),
-                     by_corner(row, table), source(row), status.get(row.get("about", ""), "not run")))
+                     by_corner(row, table), source(row, netlist), status.get(row.get("about", ""), "not run")))
     return rows
 
 
@@ -173,7 +188,7 @@ def plot_trips(table, path):
     left.set(xlabel="forced average (V)", ylabel="average less falling trip (mV)", ylim=(40, 100))
     right.set(xlabel="forced average (V)", ylabel="hysteresis (mV)", ylim=(15, 45))
     left.legend(fontsize=7)
-    finish(figure, path, "trip points through the test mode, extracted comparator")
+    finish(figure, path, "trip points through the test mode, extracted blocks")
 
 
 def pattern_widths(record, vdd):
@@ -204,7 +219,7 @@ def plot_pulse_widths(root, run, path):
         axis.set(xlabel="notch width (us)", title=f"{amp:g} V peak, {depth:.0%} depth")
     axes[0].set_ylabel("dout pulse width (us)")
     axes[0].legend(fontsize=7)
-    finish(figure, path, "pulse width against notch width, pattern bench, extracted comparator")
+    finish(figure, path, "pulse width against notch width, pattern bench, extracted blocks")
 
 
 def plot_envelope(runs, path):

@@ -115,17 +115,25 @@ The plot above is the pattern bench at tt, 0.5 V peak and 30% depth, from the sa
 ## Getting started
 
 The project needs ngspice, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and `signoff`, the
-sign-off command of this machine. On a fresh machine with those tools:
+sign-off command of this machine. `.ci/run` installs the Python packages of requirements.txt. On a fresh
+clone, two commands do the main jobs:
 
 ```
 git clone <this repository> regenslicer && cd regenslicer
+python3 -m pip install -r requirements.txt
+make pattern
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages of requirements.txt, checks that the tools are on PATH, and runs
-`make check`, which is the test command: pytest on the product code, the drawn blocks built from their
-Magic scripts, then `signoff run` on every configuration in signoff/. The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+`make pattern` builds the drawn blocks from their Magic scripts, runs the 8-bit pattern at tt, 0.5 V peak
+and 30% depth, prints the sent and the recovered bits, and writes build/pattern_tt.png. It takes about
+two minutes.
+
+`bash .ci/run` checks that the tools are on PATH and runs `make check`, which is the test command:
+pytest on the product code, the drawn blocks built from their Magic scripts, then `signoff run` on every
+configuration in signoff/. The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `.ci/run` prints
+at its end.
 
 ## Make targets
 
