@@ -2,7 +2,11 @@
 * vdd stays in the port list, but nothing in the detector draws from it
 
 * coupling capacitor, bottom plate on rf so its parasitic loads the coil
-xc1 pump rf sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pf keeps the pumped swing at 97% of rf against the wide clamp
+* four equal units, as the kit's generator stops at 30 um
+xc1a pump rf sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ 4.1 pf in all keeps the pumped swing at 97% of rf against the wide clamp
+xc1b pump rf sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xc1c pump rf sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xc1d pump rf sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * clamp diode in the substrate
 * the clamp's capacitance loads pump but not env, so it takes the low current density that
@@ -22,9 +26,5 @@ xc2 env vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pf, so the bleed falls at 
 * bleed sink, two reference units
 xb1 env nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 40 na in all, as one unit would fall slower than the first circuit at ss_cold
 xb2 env nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-cw_pump pump vss 8f
-cw_env env vss 6f
 
 .ends envelope_detector

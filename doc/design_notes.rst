@@ -325,3 +325,46 @@ four corners, and at ff_hot leakage starts it after 50.9 us. The settling measur
 never reaches its live value, so the startup row has no figure at those four corners. signoff counts
 only a row that fails with a figure as a catch. The fault therefore runs the startup bench at all five
 corners and looks for the measure's own message, 'it never settled'.
+
+Random offset of the drawn comparator
+-------------------------------------
+
+With latch units of 0.42 by 2 um the falling trip's sigma was 4.44 mV on the schematic and 5.29 mV with
+the comparator extracted, against the 4 mV budget. Part of the difference is in the drawn pair. The
+extraction holds it as fingers of w = 8 um, each with its own mismatch draw, and the same pair written
+as w = 8 um units in the schematic gave 4.70 mV. The rest came with the latch nodes' wiring, which slows
+the latch. Three latches were drawn and extracted, each with nine tail and nine sink units a side
+(offset bench, 30 samples at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch unit
+     - Sigma, schematic
+     - Sigma, extracted
+     - Pulse width, extracted
+     - Largest hysteresis, extracted
+   * - 0.42 x 3 um
+     - 3.52 mV
+     - 4.08 mV
+     - not run
+     - not run
+   * - 0.42 x 4 um
+     - 3.22 mV
+     - 3.42 mV
+     - 2.30 to 3.87 us
+     - 42.3 mV
+   * - 0.42 x 3.5 um
+     - 3.35 mV
+     - 3.74 mV
+     - 2.47 to 3.81 us
+     - 41.2 mV
+
+The 3 um units still missed the budget. The 4 um units slow the latch, and the hysteresis that the
+1 mV/us ramp adds grew to 42.3 mV at fs_hot against 45 mV, and the pulse widths of a 3 us notch spread
+to within 0.13 us of the 4 us limit. The 3.5 um units are drawn. They meet the budget with about 0.26 mV
+to spare and keep about 0.19 us of margin at both ends of the pulse width. The pulse width of the 4 and
+3.5 um latches was run only at ss_cold (0.5 V peak, 30% depth) and ff_hot (0.7 V peak, full depth) for
+the 3.5 um units, and at every corner for the 4 um units. The nine tail units raise the supply power to
+1.15 uW at tt (idle bench, 0.5 V peak, 4 um latch). The earlier schematic trial of 0.42 by 3 um units at a 6/5
+ratio gave 3.69 mV, more than the 3.52 mV of the same units at 5/4, and was not drawn.
