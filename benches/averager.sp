@@ -1,5 +1,6 @@
 averager bench: avg against env_sel at dc, after a step, and over a notch train, with gmin lowered
 .include ../circuit/regenslicer.spice
+.include average_wells.spice
 
 .param level=0.65
 
@@ -10,6 +11,7 @@ averager bench: avg against env_sel at dc, after a step, and over a notch train,
 vsupply vdd 0 {vdd}
 xmux test env tin avg tavg env_sel vdd 0 test_mux
 xavg env_sel avg pbias vdd 0 averaging_filter
+xwells env_sel avg 0 average_wells
 xcmp env_sel avg dout pbias vdd 0 comparator
 xref pbias nbias vdd 0 beta_reference
 rtest test 0 1k

@@ -4,12 +4,14 @@ long average bench: 4 ms of unmodulated carrier, avg started 20 mV below its pre
 .include pads.spice
 .include output_load.spice
 .include average_preset.spice
+.include average_wells.spice
 
 .param amp=0.5
 .param env0=0 pump0=0 avg0=0
 
 vsupply vdd 0 {vdd}
 xdut rf dout test tin tavg vdd 0 regenslicer
+xwells xdut.env_sel xdut.avg 0 average_wells
 vmod mod 0 1
 .ic v(xdut.env)={env0} v(xdut.xenv.pump)={pump0} v(xdut.avg)={avg0}
 

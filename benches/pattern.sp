@@ -4,12 +4,14 @@ pattern bench: bits 1011 0011 at 16 us a bit, a notch at the start of each 1
 .include pads.spice
 .include output_load.spice
 .include average_preset.spice
+.include average_wells.spice
 
 .param amp=0.5 depth=0.3
 .param env0=0 pump0=0 avg0=0
 
 vsupply vdd 0 {vdd}
 xdut rf dout test tin tavg vdd 0 regenslicer
+xwells xdut.env_sel xdut.avg 0 average_wells
 
 * notches of 3, 10, 2, 6 and 10 us after 20 us of carrier, 100 ns edges
 vmod mod 0 pwl(0 1

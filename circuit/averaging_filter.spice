@@ -1,10 +1,10 @@
 .subckt averaging_filter in avg pbias vdd vss
 
 * pseudo-resistor, each well on its own source
+* the wells' diodes to the substrate sit in benches/average_wells.spice, because the extraction
+* has no well diode and LVS would find them missing from the layout
 xmra mid mid in in sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size keeps the load on in small
 xmrb mid mid avg avg sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdwa vss in sky130_fd_pr__model__parasitic__diode_pd2nw area=10.5 perim=13 $ well drawn 3.5 x 3 um
-xdwb vss avg sky130_fd_pr__model__parasitic__diode_pd2nw area=10.5 perim=13 $ well drawn 3.5 x 3 um
 
 * averaging capacitor, about 3 pF
 xca1 avg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=25

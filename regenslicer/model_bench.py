@@ -184,10 +184,15 @@ print pump_pf coupling_pf
 
 # averaging filter
 
-AVERAGER_LOADS = """
-vsupply vdd 0 {vdd}
+# the well diodes that the extraction lacks
+WELLS = Path("benches/average_wells.spice").resolve()
+
+AVERAGER_LOADS = f"""
+.include {WELLS}
+vsupply vdd 0 {{vdd}}
 xmux test env tin avg tavg env_sel vdd 0 test_mux
 xavg env_sel avg pbias vdd 0 averaging_filter
+xwells env_sel avg 0 average_wells
 xcmp env_sel avg dout pbias vdd 0 comparator
 rtest test 0 1k
 ctin tin 0 1p
@@ -256,8 +261,10 @@ def averager_off_run(setting, level):
     """Pseudo-resistor and leakage of the averaging filter alone, with the follower's tail off."""
     body = f"""
 .option gmin=1e-15 rshunt=1e15
+.include {WELLS}
 vsupply vdd 0 {{vdd}}
 xavg env avg vdd vdd 0 averaging_filter
+xwells env avg 0 average_wells
 venv env 0 dc {level}
 vavg avg 0 dc {level}
 .control
