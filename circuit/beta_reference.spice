@@ -63,19 +63,19 @@ xnk39 pbias nbias tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 
 xnk40 pbias nbias tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * degeneration, 8 x 86 um sets 100 na at tt
-xr1 tail rtap1 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xr2 rtap1 rtap2 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xr3 rtap2 rtap3 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xr4 rtap3 rtap4 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xr5 rtap4 rtap5 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xr6 rtap5 rtap6 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xr7 rtap6 rtap7 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xr8 rtap7 vss vss sky130_fd_pr__res_high_po w=0.35 l=86
+xr1 tail rtap1 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=86
+xr2 rtap1 rtap2 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=86
+xr3 rtap2 rtap3 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=86
+xr4 rtap3 rtap4 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=86
+xr5 rtap4 rtap5 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=86
+xr6 rtap5 rtap6 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=86
+xr7 rtap6 rtap7 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=86
+xr8 rtap7 vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=86
 
 * start-up
 * xsd conducts only while pbias - nbias exceeds a pmos threshold, which holds in the
 * zero-current state at any supply and never in the live state, so the kick is static.
-xsd start nbias pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long for low live leakage
+xsd start nbias pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow for low live leakage, and short so that it overcomes xss while pbias lags the supply ramp
 xss start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds start low when live
 xsi pbias start vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, pulls pbias down from the zero state
 

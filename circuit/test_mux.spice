@@ -23,8 +23,4 @@ xpadp mid testb tavg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=
 xmidn mid testb env_sel vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmidp mid test env_sel vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-cw_testb testb vss 3f
-cw_mid mid vss 2f
-
 .ends test_mux

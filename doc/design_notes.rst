@@ -368,3 +368,38 @@ to spare and keep about 0.19 us of margin at both ends of the pulse width. The p
 the 3.5 um units, and at every corner for the 4 um units. The nine tail units raise the supply power to
 1.15 uW at tt (idle bench, 0.5 V peak, 4 um latch). The earlier schematic trial of 0.42 by 3 um units at a 6/5
 ratio gave 3.69 mV, more than the 3.52 mV of the same units at 5/4, and was not drawn.
+
+Envelope detector layout
+------------------------
+
+The first drawn detector gave an idle envelope of 129.6 mV at fs_cold and 0.5 V peak on its own bench,
+against the 130 mV floor. The pumped node carried 27 fF to vss, and the floor falls by about 0.19 mV
+for each femtofarad there. Most of it was the clamp's full-length metal 1 on its vss and pump strips,
+whose fringe reached the other net's contact strips. Metal 1 now covers a short piece of each strip
+(pump's in the middle, vss's at the top), which brought pump to 19 fF.
+
+With metal 1 on the series diode's pump row at the top and on its env row at the bottom, as review case
+D2 asks, pump and env still shared 1.15 fF along the generator's full-length contact strips. The
+macro's envelope bench then gave 25.1 mV of ripple at ff_hot and 0.7 V peak, over the 25 mV row. The
+series diode's contacts now cover only the middle fifth of each row, and the metal leaves pump's row
+upward and env's downward. That cut the coupling to 0.6 fF and the ripple to 23.0 mV, and the floor at
+fs_cold rose to 136.9 mV (macro's envelope bench). The hold capacitor and the bleed are unchanged.
+
+The kit's MIM generator joins an array's plates only along each column, and each unit's bottom plate
+rises to metal 4 along its east side. C1 is therefore four placed units on one metal 3 plate, with pump
+on metal 4 through the gap between the rows. A metal 3 pad under a via stack needs 0.6 um of side for
+the minimum area, and the env stack keeps 2 um from the hold capacitor's top plate.
+
+Averaging filter layout
+-----------------------
+
+The twelve mirror units (16 by 8 um) in three rows with only the outer ring as a substrate tap broke
+the latch-up rule at 21 points more than 15 um from a p-tap. The rows now have p-tap strips between them
+at a pitch of 20 um. A script variable named top overwrote the top cell's name that the shared drawing
+procedures keep, and Magic wrote no cell but still exited 0, which the layout target catches by checking
+for the written cell.
+
+Each pseudo-resistor well is drawn 2.9 by 2.0 um (5.8 um2, 9.8 um of perimeter), smaller than the 3.5 by
+3 um that the schematic's well diodes assumed. The diodes in the bench include are sized from the drawn
+wells. The averager's own bench gives the same DC error on the extracted netlist as on the schematic at
+every corner (1.27 to 3.30 mV), because the extraction adds only capacitance.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reworking concrete cases through it (headroom, range,
 stability and start-up at the worst corner, the benches' sequences and their CPU time) and recomputing its
 budgets. A second review of the plan added the cases S1 and S2. A third review, of the first circuit run at
-the kit's skews, added the cases C1 to C7. The table keeps each failing case, its
+the kit's skews, added the cases C1 to C7. A fourth, of the plan for drawing the other four blocks and the
+top level, added the cases D1 to D4. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it.
 
 .. list-table::
@@ -142,4 +143,39 @@ severity, the fix, and the test or run that covers it.
      - minor
      - The comparator bench is kept and prints both delays at 20 mV of overdrive.
      - comparator bench, rows comparator_skew and comparator_headroom
-
+   * - D1
+     - The averager's schematic held two kit well diodes (pd2nw on in and on avg) that Magic does not
+       extract, so LVS of the drawn averager would find two devices that the layout lacks, and once every
+       row simulates the extraction the well leakage on avg would leave every row.
+     - serious
+     - The schematic that LVS compares holds no well diode. The same diodes, sized from the drawn wells,
+       are in benches/average_wells.spice, which the averager, pattern, notch and long-average benches and
+       the model's averager runs include on env_sel and avg.
+     - the averaging filter's own configuration (LVS matched, average_dc at the five corners with the
+       diodes in); average_dc of the macro at the five corners
+   * - D2
+     - The series diode's contact rows, strapped in metal 1 along its 14 um width, put 1.5 to 2 fF between
+       pump and env, and each femtofarad adds about 4 mV of ripple at 0.7 V peak. With full-length
+       contact rows the drawn detector still had 1.15 fF between them, and envelope_ripple reached
+       25.1 mV at ff_hot in the macro's envelope bench.
+     - serious
+     - The series diode's contacts cover only the middle fifth of each row, pump's metal leaves upward and
+       env's downward, so the two nets share about 0.6 fF. The hold capacitor and the bleed are unchanged.
+     - envelope_ripple on the extracted detector alone and in the macro, five corners
+   * - D3
+     - The two planted circuit faults patched only the schematics. Once the envelope detector and the
+       reference are drawn, every row simulates the unchanged layout, so neither fault would be caught.
+     - serious
+     - Each fault makes the same slip in the schematic and in the block's layout script (xb2 left out of
+       both, xsd's gate on pbias in both) and is built with make layout, so LVS still matches and the
+       extraction carries the slip.
+     - the faults check of the macro's configuration
+   * - D4
+     - Drawing the top level removes the wire-load estimates from the macro's netlist, so the model's
+       notch on the transistors would run on a macro with no wiring between the blocks while the binding
+       rows see the drawn routes.
+     - serious
+     - The model bench lists the top level in its cell once it is drawn, so its notch runs on the extracted
+       macro. Until then the wire-load estimates between the blocks stay in the macro's netlist, and the
+       model's notch and the binding rows use the same netlist.
+     - model_agreement at the five corners; the top level is not drawn yet (signoff/pending)
