@@ -224,9 +224,48 @@ recovered every bit of its drift record. At that corner a rising coupling must t
 Layout
 ------
 
-The comparator is drawn (layout/comparator.tcl) with its 1 : 5 input pair in common centroid, the latch
-units and the folding sinks interdigitated, and tap rings. It is about 69 by 43 um, has no DRC error,
-matches its schematic, and carries 396 fF of extracted wiring. The other four blocks and the top level
-are not drawn yet.
+Each block is drawn by its own Magic script from the kit's device generators and judged alone in its own
+configuration, with no DRC error, an LVS match and its own row at the five corners on its extracted
+netlist. The figures are those of the CI run named under Characteristics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Devices in LVS
+     - Wiring (fF)
+     - Own row
+   * - envelope_detector
+     - 79.8 x 48.4
+     - 9
+     - 271
+     - envelope_ripple (0.7 V peak) and envelope_floor (0.5 V peak)
+   * - test_mux
+     - 15.6 x 10.5
+     - 12
+     - 30
+     - mux_avg_leakage (tavg pad at 0 V and at vdd, normal mode)
+   * - averaging_filter
+     - 91.3 x 78.7
+     - 33
+     - 492
+     - average_dc
+   * - comparator
+     - 72.8 x 52.6
+     - 65
+     - 462
+     - comparator_skew
+   * - beta_reference
+     - 95.2 x 35.7
+     - 66
+     - 189
+     - startup
+
+The averager's two well diodes are not in the layout that LVS compares, because Magic extracts no well
+diode. The benches that judge leakage (averager, pattern, notch, long average and the model's averager
+runs) add the same kit diodes, sized from the drawn wells (5.8 um2 and 9.8 um of perimeter each), on
+env_sel and avg. The top level is not drawn yet, so the wires between the blocks are the estimated loads
+of the macro's netlist.
 
 .. image:: comparator_layout.png

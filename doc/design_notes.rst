@@ -403,3 +403,36 @@ Each pseudo-resistor well is drawn 2.9 by 2.0 um (5.8 um2, 9.8 um of perimeter),
 3 um that the schematic's well diodes assumed. The diodes in the bench include are sized from the drawn
 wells. The averager's own bench gives the same DC error on the extracted netlist as on the schematic at
 every corner (1.27 to 3.30 mV), because the extraction adds only capacitance.
+
+Start-up of the drawn reference
+-------------------------------
+
+The first drawn reference settled 27.3 us after the supply ramp at ss_cold on its own bench, against
+0.23 us on the schematic. Its wiring put capacitance from pbias to nets that stay low during the ramp
+(vss, tail and nbias) and about 3 fF on start. pbias then lagged vdd, the mirror lifted nbias, and xss
+held start down against the weak start-up pfet. No single one of these capacitances mattered much alone.
+The pbias and nbias risers were moved to the array's east end, which cut their trunks from 60 to 20 um,
+the array rows got wider gaps round pbias, and start was shortened. That gave 14.4 us on the block's own
+bench, but with the other blocks' pbias loads the macro's startup bench still settled in 46.5 us at
+ss_cold, against the 50 us row and the 20 us budget. A longer xss (l = 4 um) gained only 2.5 us. The
+start-up pfet xsd is now 1 um long instead of 4 um, which it can be because it is off in the live state
+either way. The macro's startup bench then settles within 9.9 us at every corner, and the live
+reference current is unchanged (82.5 to 129.9 nA). With xsd's gate on pbias (the planted fault) the
+reference still never starts at tt, ss_cold and fs_cold, and starts after 9.0 us at ff_hot and 36.4 us
+at fs_hot.
+
+The ratioed pair's five diode and forty ratioed units sit in five rows of nine, one diode unit in each
+row, so both groups share one centroid. The ten mirror units form two interdigitated rows, whose x
+centroids match and whose y centroids differ by a fifth of the row pitch, since five and five units
+cannot share a centroid in two rows. The resistor ladder runs as ten res_high_po_0p35 segments side by
+side with a dummy at each side. Extraction names that device res_high_po_0p35, so the schematic does
+too.
+
+Test multiplexer layout
+-----------------------
+
+The multiplexer's own row is the current that reaches avg in normal mode with the tavg pad at 0 V and
+at vdd, gmin at 1e-15. It is 0.0004 pA at tt and 0.061 pA at ff_hot and fs_hot, and it is avg's own
+junction leakage: the pad's share, the difference between the two pad levels, stays below 1e-17 A,
+because the T-switch holds its middle node at env_sel. The metal 1 links between the n and p switches
+cross the tap strips between the rows, so those strips are drawn on local interconnect only.

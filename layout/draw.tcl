@@ -4,7 +4,7 @@
 proc begin {top} {
     units internal
     snap internal
-    set ::top $top
+    set ::drawn_cell $top
     file mkdir build/layout
     cd build/layout
     file delete $top.mag $top.gds
@@ -80,7 +80,7 @@ proc generate {type args} {
             lappend found {*}[lmap value [select bbox] {expr {$value * 0.005}}]
             select clear
         }
-        load $::top
+        load $::drawn_cell
         lassign $found gx1 gy1 gx2 gy2 dx1 dy1 dx2 dy2 px1 py1 px2 py2
         set half [expr {[dict get $sky130::ruleset contact_size] / 2.0}]
         set cx [expr {($gx1 + $gx2) / 2.0}]
@@ -151,8 +151,8 @@ proc finish {} {
     select top cell
     drc check
     drc catchup
-    puts "$::top: [drc list count total] Magic DRC errors"
+    puts "$::drawn_cell: [drc list count total] Magic DRC errors"
     writeall force
-    gds write $::top
+    gds write $::drawn_cell
     quit -noprompt
 }

@@ -30,7 +30,7 @@ proc mim {size} {
             lappend ::plates($def) {*}[lmap value [select bbox] {expr {$value * 0.005}}]
             select clear
         }
-        load $::top
+        load $::drawn_cell
     }
     return $def
 }

@@ -151,14 +151,32 @@ at its end.
 
 ## Layout
 
-The comparator is the first block drawn. layout/comparator.tcl places the kit's device generators and
-paints its own wires in Magic: the 1 : 5 input pair as two rows of w = 8 um fingers with inp's two fingers
-on the common centroid and a dummy at each row end, the latch units of both sides interdigitated around
-one centroid with dummies, and the folding sinks interleaved foldl and foldr in one column with the
-half-width unit at its centre. An n-tap ring holds the pfets and a p-tap ring the nfets. The block is
-about 69 by 43 um. signoff/comparator.toml judges it alone (DRC, LVS, extraction and the delay skew row
-at the five corners), and every row of signoff/regenslicer.toml simulates its extracted netlist. The
-other four blocks and the top level are not drawn yet.
+Every block is drawn by its own Magic script in layout/, which sources the shared drawing procedures of
+layout/draw.tcl, places the kit's device generators and paints its own wires. CI builds the cells into
+build/layout with `make layout`, and each block has its own configuration in signoff/ that judges it alone:
+DRC, LVS, extraction (capacitance only) and one row at the five corners, biased by its own bench. Every row
+of signoff/regenslicer.toml simulates the five extracted blocks, and the wires between them are still the
+estimated loads of circuit/regenslicer.spice, because the top level is not drawn yet.
+
+| Block | Size (um) | LVS | Wiring (fF) | Own row, extracted |
+|---|---|---|---|---|
+| envelope_detector | 79.8 x 48.4 | 9 devices, 5 ports | 271 | envelope_ripple at 0.7 V peak and envelope_floor at 0.5 V peak |
+| test_mux | 15.6 x 10.5 | 12 devices, 8 ports | 30 | mux_avg_leakage, the pad's leakage onto avg in normal mode |
+| averaging_filter | 91.3 x 78.7 | 33 devices, 5 ports | 492 | average_dc |
+| comparator | 72.8 x 52.6 | 65 devices, 6 ports | 462 | comparator_skew |
+| beta_reference | 95.2 x 35.7 | 66 devices, 4 ports | 189 | startup, the settling after a 10 us supply ramp |
+
+The envelope detector's coupling capacitor is four equal MIM units with rf on their bottom plate, the
+clamp has pump on its two inner diffusions, and the series diode's contacts cover only the middle of each
+row so that pump and env share about 0.6 fF. The averaging filter's follower is one row with the input
+unit at its centre and a dummy at each end, the mirror's twelve units share one centroid, and the two
+pseudo-resistor wells lie apart, each on its own source. In the comparator the 1 : 5 input pair is a
+common-centroid array of w = 8 um fingers, the latch units of both sides are interdigitated around one
+centroid with dummies, and the folding sinks interleave foldl and foldr with the half-width unit at the
+centre. The reference's five diode and forty ratioed units sit on one centroid, the mirror's pbias and
+nbias units interdigitate, and the resistor ladder has a dummy segment at each side. The planted layout
+faults (the comparator's latch dummies tied to left, and env routed under the envelope detector's rf
+plate) are caught by the blocks' own rows.
 
 ![the comparator's layout](doc/comparator_layout.png)
 
