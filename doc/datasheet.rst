@@ -252,9 +252,9 @@ netlist. The figures are those of the CI run named under Characteristics.
      - 492
      - average_dc
    * - comparator
-     - 72.8 x 52.6
-     - 65
-     - 462
+     - 66.4 x 44.6
+     - 59
+     - 396
      - comparator_skew
    * - beta_reference
      - 95.2 x 35.7

@@ -332,9 +332,8 @@ Random offset of the drawn comparator
 With latch units of 0.42 by 2 um the falling trip's sigma was 4.44 mV on the schematic and 5.29 mV with
 the comparator extracted, against the 4 mV budget. Part of the difference is in the drawn pair. The
 extraction holds it as fingers of w = 8 um, each with its own mismatch draw, and the same pair written
-as w = 8 um units in the schematic gave 4.70 mV. The rest came with the latch nodes' wiring, which slows
-the latch. Three latches were drawn and extracted, each with nine tail and nine sink units a side
-(offset bench, 30 samples at tt):
+as w = 8 um units in the schematic gave 4.70 mV. Three larger latches were drawn and extracted, each
+with nine tail units and nine sink units a side (runs/offset_sigma/ holds the commands and figures):
 
 .. list-table::
    :header-rows: 1
@@ -342,32 +341,25 @@ the latch. Three latches were drawn and extracted, each with nine tail and nine 
    * - Latch unit
      - Sigma, schematic
      - Sigma, extracted
-     - Pulse width, extracted
-     - Largest hysteresis, extracted
+     - Outcome
    * - 0.42 x 3 um
      - 3.52 mV
      - 4.08 mV
-     - not run
-     - not run
-   * - 0.42 x 4 um
-     - 3.22 mV
-     - 3.42 mV
-     - 2.30 to 3.87 us
-     - 42.3 mV
+     - misses the budget, and the pattern at ss_cold misses a notch
    * - 0.42 x 3.5 um
      - 3.35 mV
      - 3.74 mV
-     - 2.47 to 3.81 us
-     - 41.2 mV
+     - pattern_weak misses a notch at ss_cold and fs_cold (CI run of 55a3d5c)
+   * - 0.42 x 4 um
+     - 3.22 mV
+     - 3.42 mV
+     - slower still, hysteresis up to 42.3 mV
 
-The 3 um units still missed the budget. The 4 um units slow the latch, and the hysteresis that the
-1 mV/us ramp adds grew to 42.3 mV at fs_hot against 45 mV, and the pulse widths of a 3 us notch spread
-to within 0.13 us of the 4 us limit. The 3.5 um units are drawn. They meet the budget with about 0.26 mV
-to spare and keep about 0.19 us of margin at both ends of the pulse width. The pulse width of the 4 and
-3.5 um latches was run only at ss_cold (0.5 V peak, 30% depth) and ff_hot (0.7 V peak, full depth) for
-the 3.5 um units, and at every corner for the 4 um units. The nine tail units raise the supply power to
-1.15 uW at tt (idle bench, 0.5 V peak, 4 um latch). The earlier schematic trial of 0.42 by 3 um units at a 6/5
-ratio gave 3.69 mV, more than the 3.52 mV of the same units at 5/4, and was not drawn.
+Each larger latch switches later at small overdrive, and at the cold corners the falling trip moves 4
+to 5 mV further below the average. The 2 us notch that follows the 10 us notch in the pattern at 0.5 V
+peak and 30% depth then gave no pulse at ss_cold and fs_cold. A wider sink unit on foldr lifted the
+trips back, but the 3 us pulse at ff_hot, 0.7 V peak and full depth reached 4.00 us before the pattern
+recovered the notch. The comparator keeps its 0.42 by 2 um latch, and offset_sigma stays open.
 
 Envelope detector layout
 ------------------------
@@ -436,3 +428,15 @@ at vdd, gmin at 1e-15. It is 0.0004 pA at tt and 0.061 pA at ff_hot and fs_hot, 
 junction leakage: the pad's share, the difference between the two pad levels, stays below 1e-17 A,
 because the T-switch holds its middle node at env_sel. The metal 1 links between the n and p switches
 cross the tap strips between the rows, so those strips are drawn on local interconnect only.
+
+Model: pseudo-resistor sweep of the drawn averager
+--------------------------------------------------
+
+With the averaging filter extracted, the model bench failed at ss_cold for three of its four coil and
+depth cases, because the model's average never rose past about 0.17 V from power-up. The
+pseudo-resistor's sweep, run on the whole filter with the follower's tail off, failed to converge at
+0 C, fell back to transient operating points and gave currents of picoamps to tens of nanoamps with
+the wrong sign. With the tail off the follower's stack floats, and at 0 C its leakage is far below what
+Newton iteration resolves. The sweep now runs on the pseudo-resistor's two devices alone, taken from the
+averaging filter's netlist, with the well diodes, and stops with an error if any point needed gmin or
+source stepping and failed. The capacitance on avg is still taken from the whole filter.

@@ -4,7 +4,7 @@ begin comparator
 # unit sizes
 set pair_unit {w 8 l 1.6}
 set bias_unit {w 1 l 2}
-set latch_unit {w 0.42 l 3.5}
+set latch_unit {w 0.42 l 2}
 set sink_unit {w 1 l 16}
 set half_sink_unit {w 0.5 l 16}
 set cascode_unit {w 4 l 0.5}
@@ -62,7 +62,7 @@ set pair_rows {
     a  1 {dummy inn inn inp inn inn inn dummy}
     b -1 {dummy inn inn inn inp inn inn dummy}
 }
-set bias_order {sb2 sb1 tail tail tail tail tail tail tail tail tail sb3 sb4}
+set bias_order {sb2 sb1 tail tail tail tail tail tail tail sb3 sb4}
 # latch rows upper first, with a dummy column in the middle to carry the risers
 set latch_rows {
     l0 {vdd_dummy dl dr xl vdd_dummy xr dr dl vdd_dummy}
@@ -70,7 +70,7 @@ set latch_rows {
     l2 {vdd_dummy dr dl xl vdd_dummy xr dl dr vdd_dummy}
 }
 # sink column from the top, with the half-width foldr unit at the centre
-set sink_order {vss_dummy sd sl sr sl sr sl sr sl sr sr sh sl sr sl sr sl sr sl sl sr vss_dummy}
+set sink_order {vss_dummy sd sl sr sl sr sl sr sr sh sl sr sl sr sl sl sr vss_dummy}
 
 # risers beyond each end of the pair array, by distance from the end column
 set end_risers {foldr 0.0 tail 1.2 inn 2.4}
@@ -253,10 +253,8 @@ set east [expr {($columns - 1) * $pitch}]
 set middle [expr {$east / 2.0}]
 set outermost [tcl::mathfunc::max {*}[dict values $end_risers]]
 set bias_half [expr {([llength $bias_order] - 1) / 2.0 * $pitch - [lindex [dict get $geometry($bias_cell) west] 0] + 0.5}]
-set latch_half [expr {([llength [lindex $latch_rows 1]] - 1) / 2.0 * $latch_pitch - [lindex [dict get $geometry($latch_cell) west] 0] + 0.5}]
-set half [tcl::mathfunc::max $bias_half $latch_half]
-set ring_west [expr {min($west - $outermost, $middle - $half) - $guard_gap}]
-set ring_east [expr {max($east + $outermost, $middle + $half) + $guard_gap}]
+set ring_west [expr {min($west - $outermost, $middle - $bias_half) - $guard_gap}]
+set ring_east [expr {max($east + $outermost, $middle + $bias_half) + $guard_gap}]
 set row_y(b) 0.0
 set row_y(a) [expr {2 * $reach + $channel}]
 set ring_north [expr {$row_y(a) + $reach + $guard_gap}]

@@ -185,7 +185,7 @@ print pump_pf coupling_pf
 # averaging filter
 
 # the well diodes that the extraction lacks
-WELLS = Path("benches/average_wells.spice").resolve()
+WELLS = ROOT / "benches" / "average_wells.spice"
 
 AVERAGER_LOADS = f"""
 .include {WELLS}
@@ -257,15 +257,25 @@ wrdata follower_steps.dat v(env_sel) v(avg)
             "follower_rate_down_mv_per_us": -down[0] * 1e-3, "follower_error_down_mv": down[1] * 1e3}
 
 
+def pseudo_resistor():
+    """The pseudo-resistor's two devices as the averaging filter's netlist writes them."""
+    lines = [line.split("$")[0].strip() for line in (ROOT / "circuit" / "averaging_filter.spice").read_text().splitlines()
+             if line.startswith("xmr")]
+    if len(lines) != 2:
+        raise BenchError(f"circuit/averaging_filter.spice holds {len(lines)} pseudo-resistor devices (xmr...), not 2")
+    return "\n".join(lines)
+
+
 def averager_off_run(setting, level):
-    """Pseudo-resistor and leakage of the averaging filter alone, with the follower's tail off."""
+    """Pseudo-resistor current against its voltage, and the capacitance on avg with the follower's tail off."""
+    # the pair alone, because with the tail off the follower's stack floats, and at 0 C the sweep of the
+    # whole filter fails to converge and falls back to transient operating points
     body = f"""
 .option gmin=1e-15 rshunt=1e15
 .include {WELLS}
-vsupply vdd 0 {{vdd}}
-xavg env avg vdd vdd 0 averaging_filter
-xwells env avg 0 average_wells
-venv env 0 dc {level}
+{pseudo_resistor()}
+xwells in avg 0 average_wells
+vin in 0 dc {level}
 vavg avg 0 dc {level}
 .control
 set wr_singlescale
@@ -273,14 +283,11 @@ set wr_vecnames
 option klu
 dc vavg {max(level - 0.3, 0.02):.4f} {level + 0.3:.4f} 0.005
 wrdata pseudo.dat i(vavg)
-alter @vavg[acmag] = 1
-ac lin 1 1e3 1e3
-let average_pf = -imag(i(vavg))/(2*pi*1e3)*1e12
-print average_pf
 .endc
 """
-    figures = simulate(setting, "averager_off", body)
-    average_pf, = needed(figures, "averager_off", "average_pf")
+    simulate(setting, "pseudo", body)
+    if "stepping failed" in (setting.folder / "pseudo.log").read_text():
+        raise BenchError("the pseudo-resistor's sweep did not converge at every point, see pseudo.log")
     sweep = columns(setting, "pseudo.dat", ["i(vavg)"])
     difference = level - sweep["time"]
     order = np.argsort(difference)
@@ -288,6 +295,21 @@ print average_pf
 
     # the current at zero difference is leakage, which the follower's dc error already holds
     current = current - np.interp(0.0, difference, current)
+
+    body = f"""
+.include {WELLS}
+vsupply vdd 0 {{vdd}}
+xavg env avg vdd vdd 0 averaging_filter
+xwells env avg 0 average_wells
+venv env 0 dc {level}
+vavg avg 0 dc {level} ac 1
+.control
+ac lin 1 1e3 1e3
+let average_pf = -imag(i(vavg))/(2*pi*1e3)*1e12
+print average_pf
+.endc
+"""
+    average_pf, = needed(simulate(setting, "averager_off", body), "averager_off", "average_pf")
     return {"average_pf": average_pf, "pseudo_iv": {"voltage": difference, "current": current}}
 
 

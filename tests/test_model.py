@@ -211,3 +211,17 @@ def test_bench_fails_when_a_simulation_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DEPTH", "0.3")
     assert model_bench.main() == 1
     assert "run failed" in capsys.readouterr().err
+
+
+def test_pseudo_resistor_is_read_from_the_filter(monkeypatch, tmp_path):
+    pair = model_bench.pseudo_resistor().splitlines()
+    assert [line.split()[0] for line in pair] == ["xmra", "xmrb"]
+    assert all("$" not in line for line in pair)
+
+    (tmp_path / "circuit").mkdir()
+    (tmp_path / "circuit" / "averaging_filter.spice").write_text(
+        ".subckt averaging_filter in avg pbias vdd vss\n"
+        "xmra mid mid in in sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    with pytest.raises(model_bench.BenchError, match="1 pseudo-resistor devices"):
+        model_bench.pseudo_resistor()

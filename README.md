@@ -163,7 +163,7 @@ estimated loads of circuit/regenslicer.spice, because the top level is not drawn
 | envelope_detector | 79.8 x 48.4 | 9 devices, 5 ports | 271 | envelope_ripple at 0.7 V peak and envelope_floor at 0.5 V peak |
 | test_mux | 15.6 x 10.5 | 12 devices, 8 ports | 30 | mux_avg_leakage, the pad's leakage onto avg in normal mode |
 | averaging_filter | 91.3 x 78.7 | 33 devices, 5 ports | 492 | average_dc |
-| comparator | 72.8 x 52.6 | 65 devices, 6 ports | 462 | comparator_skew |
+| comparator | 66.4 x 44.6 | 59 devices, 6 ports | 396 | comparator_skew |
 | beta_reference | 95.2 x 35.7 | 66 devices, 4 ports | 189 | startup, the settling after a 10 us supply ramp |
 
 The envelope detector's coupling capacitor is four equal MIM units with rf on their bottom plate, the
