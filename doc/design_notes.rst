@@ -438,5 +438,8 @@ pseudo-resistor's sweep, run on the whole filter with the follower's tail off, f
 0 C, fell back to transient operating points and gave currents of picoamps to tens of nanoamps with
 the wrong sign. With the tail off the follower's stack floats, and at 0 C its leakage is far below what
 Newton iteration resolves. The sweep now runs on the pseudo-resistor's two devices alone, taken from the
-averaging filter's netlist, with the well diodes, and stops with an error if any point needed gmin or
-source stepping and failed. The capacitance on avg is still taken from the whole filter.
+averaging filter's netlist, with the well diodes, and stops with an error if gmin or source stepping
+failed at any point. The first such sweep kept the 1e15 Ohm shunt of every node, and at ss_cold and
+0.5 V peak it failed in the same way, with 0.2 nA on a false branch of the pair's middle node. Without
+the shunt, and with gmin at 1e-15, the sweep converges at every point in femtoamps. The capacitance on
+avg is still taken from the whole filter.

@@ -269,9 +269,10 @@ def pseudo_resistor():
 def averager_off_run(setting, level):
     """Pseudo-resistor current against its voltage, and the capacitance on avg with the follower's tail off."""
     # the pair alone, because with the tail off the follower's stack floats, and at 0 C the sweep of the
-    # whole filter fails to converge and falls back to transient operating points
+    # whole filter fails to converge and falls back to transient operating points. no rshunt here: at
+    # 0 C it put the pair's middle node on a false branch with 0.2 nA flowing
     body = f"""
-.option gmin=1e-15 rshunt=1e15
+.option gmin=1e-15
 .include {WELLS}
 {pseudo_resistor()}
 xwells in avg 0 average_wells
