@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
      -  
      -  
      -  
-     - comparator extracted
+     - five blocks extracted
      - met on the schematic
    * - pattern_weak
      - at most 0
@@ -31,7 +31,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
      - 0
      - 0
      - 0
-     - comparator extracted
+     - five blocks extracted
      - met on the schematic
    * - pattern_strong
      - at most 0
@@ -41,47 +41,47 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
      - 0
      - 0
      - 0
-     - comparator extracted
+     - five blocks extracted
      - met on the schematic
    * - pulse_width
      - 2 to 4
      - us
-     - 2.927 to 3.627
-     - 2.599 to 3.39
-     - 3.151 to 3.823
-     - 2.655 to 3.526
-     - 2.604 to 3.425
-     - comparator extracted
+     - 2.844 to 3.549
+     - 2.502 to 3.307
+     - 3.085 to 3.769
+     - 2.559 to 3.446
+     - 2.517 to 3.352
+     - five blocks extracted
      - met on the schematic
    * - trip_fall
      - 40 to 100
      - mV
      - 78.6 to 80.51
      - 75.4 to 77.34
-     - 83.91 to 85.95
+     - 83.94 to 86
      - 78.84 to 80.42
-     - 85.95 to 88.37
-     - comparator extracted
+     - 85.95 to 88.38
+     - five blocks extracted
      - met on the schematic
    * - hysteresis
      - 15 to 45
      - mV
      - 36.17 to 37.32
      - 35.67 to 36.99
-     - 36.88 to 37.99
+     - 36.83 to 37.93
      - 35.69 to 36.76
      - 37.03 to 38.26
-     - comparator extracted
+     - five blocks extracted
      - met on the schematic
    * - random_offset
      - at most 20
      - mV
-     - 0.243 to 9.886
+     - 0.316 to 8.493
      -  
      -  
      -  
      -  
-     - comparator extracted
+     - five blocks extracted
      - met on the schematic
    * - quiescent_power
      - at most 2
@@ -91,38 +91,38 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
      -  
      -  
      -  
-     - comparator extracted
+     - five blocks extracted
      - met on the schematic
    * - startup
      - at most 50
      - us
-     - 0.075
-     - 1.175
-     - 0.015
-     - 0.675
-     - 0.035
-     - comparator extracted
-     - met on the schematic
+     - 0.825
+     - 13.78
+     - 0.125
+     - 4.825
+     - 0.275
+     - five blocks extracted
+     - met
    * - model_agreement
      - at most 0.3
      - us
-     - 0.0027 to 0.0772
-     - 0.1064 to 0.1791
-     - 0.0044 to 0.0991
-     - 0.0006 to 0.0949
-     - 0.027 to 0.1659
-     - model against comparator extracted
+     - 0.0161 to 0.069
+     - 0.0329 to 0.122
+     - 0.0054 to 0.1048
+     - 0.0001 to 0.1413
+     - 0.0116 to 0.1726
+     - model against five blocks extracted
      - met on the schematic
    * - follower_margin
      - at least 60
      - deg
-     - 88.12
-     - 88.31
-     - 87.94
-     - 88.28
-     - 88.24
-     - comparator extracted
-     - met on the schematic
+     - 88.25
+     - 88.43
+     - 88.09
+     - 88.41
+     - 88.37
+     - five blocks extracted
+     - met
    * - model_ber (stretch)
      - at most 0.001
      -  
@@ -138,61 +138,61 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
      - nA
      - 100.1
      - 82.51
-     - 128.5
+     - 129.9
      - 91.4
      - 109
-     - comparator extracted
-     - met on the schematic (stretch)
+     - five blocks extracted
+     - met (stretch)
    * - carrier_weak
      - 490 to 510
      - mV
-     - 500.6
-     - 500.6
+     - 500.5
      - 500.5
      - 500.4
-     - 500.6
-     - comparator extracted
+     - 500.4
+     - 500.4
+     - five blocks extracted
      - met on the schematic
    * - carrier_strong
      - 686 to 714
      - mV
-     - 700.9
-     - 700.8
+     - 700.7
+     - 700.7
      - 700.6
-     - 700.8
-     - 700.8
-     - comparator extracted
+     - 700.5
+     - 700.7
+     - five blocks extracted
      - met on the schematic
    * - envelope_level
      - at least 450
      - mV
-     - 277.1
-     - 157.3
-     - 441.2
-     - 139.6
-     - 284.9
-     - comparator extracted
-     - missed on the schematic
+     - 274.7
+     - 154.9
+     - 438.3
+     - 137
+     - 282.3
+     - five blocks extracted
+     - missed
    * - envelope_floor
      - at least 130
      - mV
-     - 277.1
-     - 157.3
-     - 441.2
-     - 139.6
-     - 284.9
-     - comparator extracted
-     - met on the schematic
+     - 274.7
+     - 154.9
+     - 438.3
+     - 137
+     - 282.3
+     - five blocks extracted
+     - met
    * - envelope_ripple
      - at most 25
      - mV
-     - 14.2 to 18.17
-     - 12.37 to 15.91
-     - 16.78 to 21.14
-     - 13.61 to 17.66
-     - 14.35 to 18.24
-     - comparator extracted
-     - met on the schematic
+     - 15.32 to 19.61
+     - 13.52 to 17.98
+     - 17.8 to 22.51
+     - 14.89 to 19.18
+     - 15.51 to 20.26
+     - five blocks extracted
+     - met
    * - envelope_well
      - at most 1
      - nA
@@ -201,75 +201,75 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
      - 0
      - 0
      - 0
-     - comparator extracted
-     - met on the schematic
+     - five blocks extracted
+     - met
    * - average_dc
      - at most 5
      - mV
      - 1.282
      - 1.15
-     - 2.823
+     - 2.801
      - 3.034
-     - 1.706
-     - comparator extracted
-     - met on the schematic
+     - 1.705
+     - five blocks extracted
+     - met
    * - average_settling
      - at most 10
      - mV
-     - 2.491
-     - 6.354
-     - 2.811
-     - 1.349
-     - 2.907
-     - comparator extracted
-     - met on the schematic
+     - 2.983
+     - 7.727
+     - 2.887
+     - 2.077
+     - 3.38
+     - five blocks extracted
+     - met
    * - average_train
      - at most 10
      - mV
-     - 5.188
-     - 4.035
-     - 7.185
-     - 4.769
-     - 6
-     - comparator extracted
-     - met on the schematic
+     - 6.025
+     - 4.811
+     - 8.091
+     - 5.605
+     - 6.808
+     - five blocks extracted
+     - met
    * - follower_offset
      - at most 2
      - mV
-     - 1.543
+     - 1.623
      -  
      -  
      -  
      -  
-     - comparator extracted
-     - met on the schematic
+     - five blocks extracted
+     - met
    * - comparator_skew
      - at most 0.3
      - us
-     - 0.04554 to 0.05209
-     - 0.04291 to 0.0556
-     - 0.04063 to 0.04571
-     - 0.05209 to 0.05779
-     - 0.03581 to 0.04501
-     - comparator extracted
+     - 0.04554 to 0.0521
+     - 0.04292 to 0.0556
+     - 0.03971 to 0.0453
+     - 0.05217 to 0.0578
+     - 0.03566 to 0.04498
+     - five blocks extracted
      - met on the schematic
    * - comparator_headroom
      - at least 100
      - mV
      - 386.2 to 410.5
      - 490 to 511.9
-     - 251.3 to 281
+     - 251.5 to 281.4
      - 293.9 to 316.8
      - 157.1 to 186
-     - comparator extracted
+     - five blocks extracted
      - met on the schematic
    * - offset_sigma
      - at most 4
      - mV
-     - 5.292
+     - 4.249
      -  
      -  
      -  
      -  
-     - comparator extracted
+     - five blocks extracted
      - missed on the schematic

@@ -99,17 +99,20 @@ section, slow nfet and fast pfet, at 1.62 V, 0 and 70 C). Where a row runs at se
 depths or forced averages, the cell gives the least and the greatest figure. Rows of 30 mismatch samples
 run at tt only.
 
-In every transistor row the comparator is simulated from its extracted layout (capacitance only) and
-the other four blocks from their schematics, with estimated wire loads and junction areas. signoff
-therefore labels each status "on the schematic". Model rows come from the Python model, whose parameters
-are taken from block runs at the same corner with the comparator extracted.
+In every transistor row the five blocks are simulated from their extracted layouts (capacitance only),
+and the wires between the blocks are estimated loads, because the top level is not drawn yet. signoff
+labels a status "on the schematic" where the bench also holds the kit's flip-flop as the output load,
+which is simulated from its SPICE netlist. Model rows come from the Python model, whose parameters are
+taken from block runs at the same corner on the same extracted blocks.
 
 .. include:: characteristics.rst
 
 envelope_level is recorded as out of reach with these diodes (the design notes, Envelope level of the
 MOS doubler), and envelope_floor holds the level that the slicing needs. offset_sigma, the project's
-budget for the falling trip's random offset, is missed, while the specification's random_offset row
-holds. Both stay open in signoff/pending.
+budget for the falling trip's random offset, is missed at 4.25 mV, while the specification's random_offset
+row holds. Larger latch units met the budget but slowed the comparator too much for the pattern at the
+cold corners (the design notes, Random offset of the drawn comparator). Both rows stay open in
+signoff/pending.
 
 Normal operation
 ----------------
@@ -120,11 +123,14 @@ envelope, 0.2 to 1 ms after the carrier comes on (model figures below). A notch 
 until it crosses the falling trip, and dout rises after the comparator's delay. When the carrier returns,
 env recharges within about a microsecond, and dout falls once env has risen past the rising trip and
 the comparator's release delay has passed. The pulse is therefore longer than the notch at full depth,
-where env falls far, and close to it at 30% depth.
+where env falls far, and close to it at 30% depth. The shortest notch is the hardest case. In the
+pattern at 0.5 V peak and 30% depth, the 2 us notch that follows the 10 us notch gives a pulse of 0.72 us
+at ss_cold and 1.33 us at fs_cold, against 1.69 to 1.96 us at the other corners (CI run of 4b6757f), because env falls at the
+bleed's rate and barely passes the falling trip before the carrier returns.
 
 .. image:: pattern_tt.png
 
-The pattern bench at tt, 0.5 V peak and 30% depth (rf, env, avg and dout), with the comparator extracted.
+The pattern bench at tt, 0.5 V peak and 30% depth (rf, env, avg and dout), with the five blocks extracted.
 
 .. image:: pulse_width.png
 
@@ -212,14 +218,14 @@ counts bit errors while the rf peak moves by 50 mV and back at 80% of that limit
 
 .. include:: model_figures.rst
 
-A coupling that falls faster than drift_limit_v_per_ms (0.03 to 0.07 V/ms of rf peak) leaves the average
+A coupling that falls faster than drift_limit_v_per_ms (0.03 to 0.06 V/ms of rf peak) leaves the average
 above env by more than the falling trip, and dout then goes high with no notch sent until the average
 catches up. A rising coupling is slewed eight times faster, but for small errors the average lags
-a rising env by its time constant times env's rate. At ss_cold, 0.5 V peak and 30% depth that lag reached
-about 25 mV on the rising leg of the drift record, and 15 of its 237 notches were missed, because the
-envelope there is only 157 mV and a 30% notch has little depth to spare. Every other corner and coil level
-recovered every bit of its drift record. At that corner a rising coupling must therefore stay well below
-0.028 V/ms of rf peak. This is a model figure and no transistor run checks it.
+a rising env by its time constant times env's rate. In the CI run of 4b6757f every corner and coil level
+recovered every bit of its drift record. In the earlier CI run of 00d3afb, with only the comparator
+drawn, ss_cold at 0.5 V peak and 30% depth missed 15 of 237 notches on the rising leg, where that lag
+reached about 25 mV against an envelope of only 157 mV. A rising coupling near the drift limit therefore
+has little margin at that corner. This is a model figure and no transistor run checks it.
 
 Layout
 ------

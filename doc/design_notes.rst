@@ -359,7 +359,8 @@ Each larger latch switches later at small overdrive, and at the cold corners the
 to 5 mV further below the average. The 2 us notch that follows the 10 us notch in the pattern at 0.5 V
 peak and 30% depth then gave no pulse at ss_cold and fs_cold. A wider sink unit on foldr lifted the
 trips back, but the 3 us pulse at ff_hot, 0.7 V peak and full depth reached 4.00 us before the pattern
-recovered the notch. The comparator keeps its 0.42 by 2 um latch, and offset_sigma stays open.
+recovered the notch. The comparator keeps its 0.42 by 2 um latch, and offset_sigma stays open. With all five blocks extracted
+its sigma is 4.25 mV (CI run of 4b6757f), and a sigma from 30 samples is known only to about 13%.
 
 Envelope detector layout
 ------------------------
@@ -374,8 +375,8 @@ With metal 1 on the series diode's pump row at the top and on its env row at the
 D2 asks, pump and env still shared 1.15 fF along the generator's full-length contact strips. The
 macro's envelope bench then gave 25.1 mV of ripple at ff_hot and 0.7 V peak, over the 25 mV row. The
 series diode's contacts now cover only the middle fifth of each row, and the metal leaves pump's row
-upward and env's downward. That cut the coupling to 0.6 fF and the ripple to 23.0 mV, and the floor at
-fs_cold rose to 136.9 mV (macro's envelope bench). The hold capacitor and the bleed are unchanged.
+upward and env's downward. That cut the coupling to 0.6 fF, and the macro's envelope bench now gives at
+most 22.5 mV of ripple (ff_hot, 0.7 V peak) and a floor of 137.0 mV at fs_cold (CI run of 4b6757f). The hold capacitor and the bleed are unchanged.
 
 The kit's MIM generator joins an array's plates only along each column, and each unit's bottom plate
 rises to metal 4 along its east side. C1 is therefore four placed units on one metal 3 plate, with pump
@@ -408,10 +409,10 @@ the array rows got wider gaps round pbias, and start was shortened. That gave 14
 bench, but with the other blocks' pbias loads the macro's startup bench still settled in 46.5 us at
 ss_cold, against the 50 us row and the 20 us budget. A longer xss (l = 4 um) gained only 2.5 us. The
 start-up pfet xsd is now 1 um long instead of 4 um, which it can be because it is off in the live state
-either way. The macro's startup bench then settles within 9.9 us at every corner, and the live
-reference current is unchanged (82.5 to 129.9 nA). With xsd's gate on pbias (the planted fault) the
-reference still never starts at tt, ss_cold and fs_cold, and starts after 9.0 us at ff_hot and 36.4 us
-at fs_hot.
+either way. The macro's startup bench then settles within 13.8 us at every corner (CI run of
+4b6757f), and the live reference current is unchanged (82.5 to 129.9 nA). With xsd's gate on pbias
+(the planted fault) the reference still never starts at tt, ss_cold and fs_cold, and starts after
+7.7 us at ff_hot and 31.0 us at fs_hot.
 
 The ratioed pair's five diode and forty ratioed units sit in five rows of nine, one diode unit in each
 row, so both groups share one centroid. The ten mirror units form two interdigitated rows, whose x

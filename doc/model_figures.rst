@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
 
 .. list-table::
    :header-rows: 1
@@ -18,261 +18,261 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
      - drift_bits
    * - tt
      - 0.5 V, 30%
-     - 0.0027
-     - 2.93
-     - 2.927
-     - 0.7543
+     - 0.0161
+     - 2.86
+     - 2.844
+     - 0.7382
      - 0
      - 2048
-     - 49.9
-     - 528
-     - 0.0342
+     - 50.9
+     - 576
+     - 0.0318
      - 0
-     - 230
+     - 248
    * - tt
      - 0.5 V, 100%
-     - 0.0382
-     - 3.36
-     - 3.398
-     - 0.7543
+     - 0.0207
+     - 3.32
+     - 3.341
+     - 0.7382
      - 0
      - 2048
-     - 50.4
-     - 192
-     - 0.0342
-     - 0
-     - 230
-   * - tt
-     - 0.7 V, 30%
-     - 0.0744
-     - 3.26
-     - 3.334
-     - 0.6586
-     - 0
-     - 2048
-     - 57.1
-     - 816
-     - 0.0351
-     - 0
-     - 224
-   * - tt
-     - 0.7 V, 100%
-     - 0.0772
-     - 3.55
-     - 3.627
-     - 0.6586
-     - 0
-     - 2048
-     - 56.2
-     - 640
-     - 0.0351
-     - 0
-     - 224
-   * - ss_cold
-     - 0.5 V, 30%
-     - 0.1791
-     - 2.42
-     - 2.599
-     - 0.7623
-     - 0
-     - 2048
-     - 50.7
-     - 960
-     - 0.0354
-     - 15
-     - 223
-   * - ss_cold
-     - 0.5 V, 100%
-     - 0.1311
-     - 2.88
-     - 3.011
-     - 0.7623
-     - 0
-     - 2048
-     - 51.3
-     - 320
-     - 0.0354
-     - 0
-     - 223
-   * - ss_cold
-     - 0.7 V, 30%
-     - 0.1064
-     - 3.01
-     - 3.116
-     - 0.8058
-     - 0
-     - 2048
-     - 50.7
-     - 496
-     - 0.0339
-     - 0
-     - 232
-   * - ss_cold
-     - 0.7 V, 100%
-     - 0.1201
-     - 3.27
-     - 3.39
-     - 0.8058
-     - 0
-     - 2048
-     - 49.9
-     - 368
-     - 0.0339
-     - 0
-     - 232
-   * - ff_hot
-     - 0.5 V, 30%
-     - 0.0991
-     - 3.25
-     - 3.151
-     - 0.8248
-     - 0
-     - 2048
-     - 54.2
-     - 528
-     - 0.0654
-     - 0
-     - 121
-   * - ff_hot
-     - 0.5 V, 100%
-     - 0.0044
-     - 3.72
-     - 3.724
-     - 0.8248
-     - 0
-     - 2048
-     - 53.6
+     - 51.2
      - 240
-     - 0.0654
+     - 0.0318
      - 0
-     - 121
-   * - ff_hot
+     - 248
+   * - tt
      - 0.7 V, 30%
-     - 0.031
-     - 3.52
-     - 3.551
-     - 0.719
+     - 0.0582
+     - 3.2
+     - 3.258
+     - 0.6359
      - 0
      - 2048
-     - 67.5
-     - 768
-     - 0.0593
+     - 59.8
+     - 832
+     - 0.035
      - 0
-     - 134
+     - 225
+   * - tt
+     - 0.7 V, 100%
+     - 0.069
+     - 3.48
+     - 3.549
+     - 0.6359
+     - 0
+     - 2048
+     - 59
+     - 688
+     - 0.035
+     - 0
+     - 225
+   * - ss_cold
+     - 0.5 V, 30%
+     - 0.122
+     - 2.38
+     - 2.502
+     - 0.7537
+     - 0
+     - 2048
+     - 51.2
+     - 816
+     - 0.0352
+     - 0
+     - 224
+   * - ss_cold
+     - 0.5 V, 100%
+     - 0.0803
+     - 2.86
+     - 2.94
+     - 0.7537
+     - 0
+     - 2048
+     - 51.7
+     - 320
+     - 0.0352
+     - 0
+     - 224
+   * - ss_cold
+     - 0.7 V, 30%
+     - 0.046
+     - 3.08
+     - 3.034
+     - 0.8557
+     - 0
+     - 2048
+     - 41.3
+     - 960
+     - 0.0318
+     - 0
+     - 248
+   * - ss_cold
+     - 0.7 V, 100%
+     - 0.0329
+     - 3.34
+     - 3.307
+     - 0.8557
+     - 0
+     - 2048
+     - 40.5
+     - 816
+     - 0.0318
+     - 0
+     - 248
+   * - ff_hot
+     - 0.5 V, 30%
+     - 0.1048
+     - 3.19
+     - 3.085
+     - 0.8041
+     - 0
+     - 2048
+     - 55.4
+     - 560
+     - 0.0637
+     - 0
+     - 125
+   * - ff_hot
+     - 0.5 V, 100%
+     - 0.0054
+     - 3.66
+     - 3.665
+     - 0.8041
+     - 0
+     - 2048
+     - 54.7
+     - 256
+     - 0.0637
+     - 0
+     - 125
+   * - ff_hot
+     - 0.7 V, 30%
+     - 0.0199
+     - 3.48
+     - 3.5
+     - 0.6955
+     - 0
+     - 2048
+     - 69.4
+     - 784
+     - 0.0543
+     - 0
+     - 146
    * - ff_hot
      - 0.7 V, 100%
-     - 0.0432
-     - 3.78
-     - 3.823
-     - 0.719
+     - 0.0395
+     - 3.73
+     - 3.769
+     - 0.6955
      - 0
      - 2048
-     - 66.9
-     - 528
-     - 0.0593
+     - 68.8
+     - 560
+     - 0.0543
      - 0
-     - 134
+     - 146
    * - fs_cold
      - 0.5 V, 30%
-     - 0.0949
-     - 2.75
-     - 2.655
-     - 0.6856
+     - 0.1413
+     - 2.7
+     - 2.559
+     - 0.6719
      - 0
      - 2048
-     - 53
-     - 496
-     - 0.0447
+     - 53.3
+     - 528
+     - 0.0416
      - 0
-     - 177
+     - 190
    * - fs_cold
      - 0.5 V, 100%
-     - 0.056
-     - 3.07
-     - 3.014
-     - 0.6856
+     - 0.084
+     - 3.03
+     - 2.946
+     - 0.6719
      - 0
      - 2048
-     - 56.4
-     - 256
-     - 0.0447
+     - 56.7
+     - 272
+     - 0.0416
      - 0
-     - 177
+     - 190
    * - fs_cold
      - 0.7 V, 30%
-     - 0.0006
-     - 3.25
-     - 3.251
-     - 0.7551
+     - 0.0001
+     - 3.17
+     - 3.17
+     - 0.7278
      - 0
      - 2048
-     - 47.2
-     - 688
-     - 0.0333
+     - 49.1
+     - 704
+     - 0.0303
      - 0
-     - 237
+     - 260
    * - fs_cold
      - 0.7 V, 100%
      - 0.0161
-     - 3.51
-     - 3.526
-     - 0.7551
+     - 3.43
+     - 3.446
+     - 0.7278
      - 0
      - 2048
-     - 46.4
-     - 528
-     - 0.0333
+     - 48.2
+     - 576
+     - 0.0303
      - 0
-     - 237
+     - 260
    * - fs_hot
      - 0.5 V, 30%
-     - 0.1659
-     - 2.77
-     - 2.604
-     - 0.7763
+     - 0.1726
+     - 2.69
+     - 2.517
+     - 0.7572
      - 0
      - 2048
-     - 52.9
-     - 576
-     - 0.048
+     - 54.3
+     - 656
+     - 0.0447
      - 0
-     - 165
+     - 177
    * - fs_hot
      - 0.5 V, 100%
-     - 0.0443
-     - 3.26
-     - 3.216
-     - 0.7763
+     - 0.0618
+     - 3.22
+     - 3.158
+     - 0.7572
      - 0
      - 2048
-     - 53.8
+     - 55.1
      - 192
-     - 0.048
+     - 0.0447
      - 0
-     - 165
+     - 177
    * - fs_hot
      - 0.7 V, 30%
-     - 0.027
-     - 3.07
-     - 3.097
-     - 0.6323
+     - 0.0137
+     - 3.01
+     - 3.024
+     - 0.6061
      - 0
      - 2048
-     - 71
+     - 74
      - 832
-     - 0.0406
+     - 0.0393
      - 0
-     - 194
+     - 201
    * - fs_hot
      - 0.7 V, 100%
-     - 0.0347
-     - 3.39
-     - 3.425
-     - 0.6323
+     - 0.0116
+     - 3.34
+     - 3.352
+     - 0.6061
      - 0
      - 2048
-     - 69.8
-     - 576
-     - 0.0406
+     - 72.6
+     - 640
+     - 0.0393
      - 0
-     - 194
+     - 201

@@ -40,70 +40,76 @@ and ramp the comparator input.
 
 ## Results
 
-The table below comes from the CI run of `.ci/run` on commit 00d3afb in a clean clone with an empty HOME, on
-2026-12-24 (runs/ci.md). In every transistor row the comparator is simulated from its
-extracted layout (capacitance only) and the other four blocks from their schematics, with estimated wire
-loads and junction areas, which is why signoff labels each status "on the schematic". model_agreement
-compares the Python model with those transistors, and model_ber is the model's alone. The corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and capacitance), ff_hot (1.98 V, 70 C, low
-resistance and capacitance), fs_cold and fs_hot (the kit's fs section, slow nfet and fast pfet, at
-1.62 V, 0 and 70 C). Mismatch is 30 fixed-seed samples at tt. Where a row runs at several coil levels,
-depths or forced averages, a cell gives the least and the greatest figure. The same table, with the
-model's figures, is in the datasheet (doc/datasheet.rst).
+The table below comes from the CI run of `.ci/run` on commit 4b6757f in a clean clone with an empty HOME, on
+2026-12-24 (runs/ci.md). In every transistor row the five blocks are simulated from their extracted
+layouts (capacitance only), and the wires between the blocks are the estimated loads of the macro's
+netlist, because the top level is not drawn yet. signoff labels a status "on the schematic" where the
+bench also holds the kit's flip-flop as the output load, which is simulated from its SPICE netlist.
+model_agreement compares the Python model with those transistors, and model_ber is the model's alone. The
+corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and capacitance), ff_hot (1.98 V,
+70 C, low resistance and capacitance), fs_cold and fs_hot (the kit's fs section, slow nfet and fast pfet,
+at 1.62 V, 0 and 70 C). Mismatch is 30 fixed-seed samples at tt. Where a row runs at several coil
+levels, depths or forced averages, a cell gives the least and the greatest figure. The same table, with
+the model's figures, is in the datasheet (doc/datasheet.rst).
 
 <!-- results table: written by python3 -m regenslicer.datasheet -->
-Written by python3 -m regenslicer.datasheet from the CI run of commit 00d3afb.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | at most 0 |  | 0 |  |  |  |  | comparator extracted | met on the schematic |
-| pattern_weak | at most 0 |  | 0 | 0 | 0 | 0 | 0 | comparator extracted | met on the schematic |
-| pattern_strong | at most 0 |  | 0 | 0 | 0 | 0 | 0 | comparator extracted | met on the schematic |
-| pulse_width | 2 to 4 | us | 2.927 to 3.627 | 2.599 to 3.39 | 3.151 to 3.823 | 2.655 to 3.526 | 2.604 to 3.425 | comparator extracted | met on the schematic |
-| trip_fall | 40 to 100 | mV | 78.6 to 80.51 | 75.4 to 77.34 | 83.91 to 85.95 | 78.84 to 80.42 | 85.95 to 88.37 | comparator extracted | met on the schematic |
-| hysteresis | 15 to 45 | mV | 36.17 to 37.32 | 35.67 to 36.99 | 36.88 to 37.99 | 35.69 to 36.76 | 37.03 to 38.26 | comparator extracted | met on the schematic |
-| random_offset | at most 20 | mV | 0.243 to 9.886 |  |  |  |  | comparator extracted | met on the schematic |
-| quiescent_power | at most 2 | uW | 0.9875 |  |  |  |  | comparator extracted | met on the schematic |
-| startup | at most 50 | us | 0.075 | 1.175 | 0.015 | 0.675 | 0.035 | comparator extracted | met on the schematic |
-| model_agreement | at most 0.3 | us | 0.0027 to 0.0772 | 0.1064 to 0.1791 | 0.0044 to 0.0991 | 0.0006 to 0.0949 | 0.027 to 0.1659 | model against comparator extracted | met on the schematic |
-| follower_margin | at least 60 | deg | 88.12 | 88.31 | 87.94 | 88.28 | 88.24 | comparator extracted | met on the schematic |
+| function_tt | at most 0 |  | 0 |  |  |  |  | five blocks extracted | met on the schematic |
+| pattern_weak | at most 0 |  | 0 | 0 | 0 | 0 | 0 | five blocks extracted | met on the schematic |
+| pattern_strong | at most 0 |  | 0 | 0 | 0 | 0 | 0 | five blocks extracted | met on the schematic |
+| pulse_width | 2 to 4 | us | 2.844 to 3.549 | 2.502 to 3.307 | 3.085 to 3.769 | 2.559 to 3.446 | 2.517 to 3.352 | five blocks extracted | met on the schematic |
+| trip_fall | 40 to 100 | mV | 78.6 to 80.51 | 75.4 to 77.34 | 83.94 to 86 | 78.84 to 80.42 | 85.95 to 88.38 | five blocks extracted | met on the schematic |
+| hysteresis | 15 to 45 | mV | 36.17 to 37.32 | 35.67 to 36.99 | 36.83 to 37.93 | 35.69 to 36.76 | 37.03 to 38.26 | five blocks extracted | met on the schematic |
+| random_offset | at most 20 | mV | 0.316 to 8.493 |  |  |  |  | five blocks extracted | met on the schematic |
+| quiescent_power | at most 2 | uW | 0.9875 |  |  |  |  | five blocks extracted | met on the schematic |
+| startup | at most 50 | us | 0.825 | 13.78 | 0.125 | 4.825 | 0.275 | five blocks extracted | met |
+| model_agreement | at most 0.3 | us | 0.0161 to 0.069 | 0.0329 to 0.122 | 0.0054 to 0.1048 | 0.0001 to 0.1413 | 0.0116 to 0.1726 | model against five blocks extracted | met on the schematic |
+| follower_margin | at least 60 | deg | 88.25 | 88.43 | 88.09 | 88.41 | 88.37 | five blocks extracted | met |
 | model_ber (stretch) | at most 0.001 |  | 0 | 0 | 0 | 0 | 0 | model | met on the schematic (stretch) |
-| reference_current (stretch) | 60 to 160 | nA | 100.1 | 82.51 | 128.5 | 91.4 | 109 | comparator extracted | met on the schematic (stretch) |
-| carrier_weak | 490 to 510 | mV | 500.6 | 500.6 | 500.5 | 500.4 | 500.6 | comparator extracted | met on the schematic |
-| carrier_strong | 686 to 714 | mV | 700.9 | 700.8 | 700.6 | 700.8 | 700.8 | comparator extracted | met on the schematic |
-| envelope_level | at least 450 | mV | 277.1 | 157.3 | 441.2 | 139.6 | 284.9 | comparator extracted | missed on the schematic |
-| envelope_floor | at least 130 | mV | 277.1 | 157.3 | 441.2 | 139.6 | 284.9 | comparator extracted | met on the schematic |
-| envelope_ripple | at most 25 | mV | 14.2 to 18.17 | 12.37 to 15.91 | 16.78 to 21.14 | 13.61 to 17.66 | 14.35 to 18.24 | comparator extracted | met on the schematic |
-| envelope_well | at most 1 | nA | 0 | 0 | 0 | 0 | 0 | comparator extracted | met on the schematic |
-| average_dc | at most 5 | mV | 1.282 | 1.15 | 2.823 | 3.034 | 1.706 | comparator extracted | met on the schematic |
-| average_settling | at most 10 | mV | 2.491 | 6.354 | 2.811 | 1.349 | 2.907 | comparator extracted | met on the schematic |
-| average_train | at most 10 | mV | 5.188 | 4.035 | 7.185 | 4.769 | 6 | comparator extracted | met on the schematic |
-| follower_offset | at most 2 | mV | 1.543 |  |  |  |  | comparator extracted | met on the schematic |
-| comparator_skew | at most 0.3 | us | 0.04554 to 0.05209 | 0.04291 to 0.0556 | 0.04063 to 0.04571 | 0.05209 to 0.05779 | 0.03581 to 0.04501 | comparator extracted | met on the schematic |
-| comparator_headroom | at least 100 | mV | 386.2 to 410.5 | 490 to 511.9 | 251.3 to 281 | 293.9 to 316.8 | 157.1 to 186 | comparator extracted | met on the schematic |
-| offset_sigma | at most 4 | mV | 5.292 |  |  |  |  | comparator extracted | missed on the schematic |
+| reference_current (stretch) | 60 to 160 | nA | 100.1 | 82.51 | 129.9 | 91.4 | 109 | five blocks extracted | met (stretch) |
+| carrier_weak | 490 to 510 | mV | 500.5 | 500.5 | 500.4 | 500.4 | 500.4 | five blocks extracted | met on the schematic |
+| carrier_strong | 686 to 714 | mV | 700.7 | 700.7 | 700.6 | 700.5 | 700.7 | five blocks extracted | met on the schematic |
+| envelope_level | at least 450 | mV | 274.7 | 154.9 | 438.3 | 137 | 282.3 | five blocks extracted | missed |
+| envelope_floor | at least 130 | mV | 274.7 | 154.9 | 438.3 | 137 | 282.3 | five blocks extracted | met |
+| envelope_ripple | at most 25 | mV | 15.32 to 19.61 | 13.52 to 17.98 | 17.8 to 22.51 | 14.89 to 19.18 | 15.51 to 20.26 | five blocks extracted | met |
+| envelope_well | at most 1 | nA | 0 | 0 | 0 | 0 | 0 | five blocks extracted | met |
+| average_dc | at most 5 | mV | 1.282 | 1.15 | 2.801 | 3.034 | 1.705 | five blocks extracted | met |
+| average_settling | at most 10 | mV | 2.983 | 7.727 | 2.887 | 2.077 | 3.38 | five blocks extracted | met |
+| average_train | at most 10 | mV | 6.025 | 4.811 | 8.091 | 5.605 | 6.808 | five blocks extracted | met |
+| follower_offset | at most 2 | mV | 1.623 |  |  |  |  | five blocks extracted | met |
+| comparator_skew | at most 0.3 | us | 0.04554 to 0.0521 | 0.04292 to 0.0556 | 0.03971 to 0.0453 | 0.05217 to 0.0578 | 0.03566 to 0.04498 | five blocks extracted | met on the schematic |
+| comparator_headroom | at least 100 | mV | 386.2 to 410.5 | 490 to 511.9 | 251.5 to 281.4 | 293.9 to 316.8 | 157.1 to 186 | five blocks extracted | met on the schematic |
+| offset_sigma | at most 4 | mV | 4.249 |  |  |  |  | five blocks extracted | missed on the schematic |
 <!-- end of results table -->
 
 The rows down to reference_current are the locked rows (follower_margin is the stability row), and the
-rest are the project's own rows from the design reviews. The extracted comparator switches in 1.25 to
-1.90 us at 20 mV of overdrive (ff_hot to ss_cold), about twice its schematic delay, with both edges
-within 0.06 us of each other. In its own configuration the comparator has no DRC error, matches its
-schematic in LVS (59 devices, 6 ports), carries 396 fF of wiring, and holds its skew row at the five
-corners (0.060 us at most); the planted layout fault (the latch dummies tied to left) is caught there.
+rest are the project's own rows from the design reviews. The comparator switches in 1.24 to 1.90 us at
+20 mV of overdrive (ff_hot to ss_cold), with both edges within 0.058 us of each other. Each block also
+signs off alone in its own configuration (see Layout below), and the planted layout faults are caught
+there.
 
-The 3 us notch was to give 2.4 to 3.6 us on the schematic so that extraction had room. It gives 2.60 to
-3.82 us with the comparator extracted, so the long end misses that budget at ff_hot, 0.7 V peak and full
-depth while the specification's 2 to 4 us holds. The reason is in the design notes (Pulse width of a
-3 us notch). The crossings outside the locked corners are in runs/crossings.md, and the check of the
-average's preset against a long run is in runs/average_preset.md.
+The 3 us notch gives 2.50 to 3.77 us, inside the specification's 2 to 4 us. The plan's budget of 2.4 to
+3.6 us is missed at the long end at ff_hot, 0.7 V peak and full depth, for the reason given in the design
+notes (Pulse width of a 3 us notch). The tightest case of the pattern is its 2 us notch after the 10 us
+notch at 0.5 V peak and 30% depth in the cold corners, which gives a pulse of only 0.72 us at ss_cold.
+The crossings outside the locked corners are in runs/crossings.md, and the check of the average's
+preset against a long run is in runs/average_preset.md.
 
 The Python model (regenslicer/model.py) takes its parameters from block runs that its command bench makes
 at each corner, and its 3 us notch agrees with the transistors within the figures of model_agreement
 above. Its long-record figures (bit error rate with the .noise estimate, acquisition time from carrier
 on, and the coupling drift limit) are in the datasheet, labelled as model figures. Two planted circuit
-faults are caught in the same run: the bleed built from one reference unit (tests/faults/bleed_one_unit.patch)
-by pulse_width, and the start-up pfet's gate on pbias (tests/faults/startup_gate_on_pbias.patch) by the
-startup bench, which reports that the reference never settled.
+faults are caught in the same run, each made in the schematic and in the layout script: the bleed built
+from one reference unit (tests/faults/bleed_one_unit.patch) by pulse_width, and the start-up pfet's gate
+on pbias (tests/faults/startup_gate_on_pbias.patch) by the startup bench, which reports that the
+reference never settled.
+
+offset_sigma, the project's budget for the falling trip's random offset, is 4.25 mV against 4 mV. Three
+larger latches met it but made the comparator too slow for the pattern at the cold corners
+(runs/offset_sigma/). The specification's random_offset row holds.
 
 The open items, each with its reason, are in signoff/pending, which CI prints.
 
@@ -185,10 +191,10 @@ plate) are caught by the blocks' own rows.
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written subcircuit per block, and the top level regenslicer.spice |
-| layout/ | the Magic script of each drawn block, and the plot script |
+| layout/ | the Magic script of each block, the shared drawing procedures (draw.tcl) and the plot script |
 | benches/ | ngspice decks of every row, with the carrier, pad and output-load fragments |
 | regenslicer/ | the pulse counter, the ramp-record procedure and the settling measure, run as the benches' post scripts; the behavioural model and its bench; the datasheet's generator |
 | tests/ | pytest of the product code, with its synthetic records in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the configurations (the macro's and the comparator's), the copy of the locked limits, and the open items |
+| signoff/ | the configurations (the macro's and one for each drawn block), the copy of the locked limits, and the open items |
 | doc/ | the datasheet, the design review, the design notes and the plots |
-| runs/ | wall times of the benches and of CI, the recorded attempts on the envelope level, the long run of the average and the crossings, with the commands that made them, and the crossing script |
+| runs/ | wall times of the benches and of CI, the recorded attempts on the envelope level and on the comparator's offset sigma, the long run of the average and the crossings, with the commands that made them, and the crossing script |

@@ -1,5 +1,34 @@
 # CI wall time
 
+The whole of CI on commit 4b6757f in a clean clone with an empty HOME and a copy of shared/ beside it,
+on this machine's 8 cores, on 2026-12-24, with `make crossings` (two simulations at a time) running
+beside it for its first minutes:
+
+    git clone <repository> /tmp/ci/regenslicer && cd /tmp/ci/regenslicer && HOME=$(mktemp -d) CI=true bash .ci/run
+
+| Step | Wall time |
+|---|---|
+| .ci/run, whole (pip install, tool checks, make check, pending list) | 787 s |
+| spec check of signoff/regenslicer.toml, model bench included | 578 s |
+| faults check of signoff/regenslicer.toml (two circuit faults, built with make layout) | 145 s |
+
+It exited 0. pytest passed 62 tests. The configurations of the five drawn blocks (averaging_filter,
+beta_reference, comparator, envelope_detector, test_mux) each ended SIGNOFF PASS, with DRC, LVS,
+extraction and their own rows at the five corners, and the layout faults of the comparator and of the
+envelope detector caught. `signoff run signoff/regenslicer.toml` ended SIGNOFF OPEN, with the lock check
+passed, 22 of 24 spec items passed, both circuit faults caught, and two spec rows open, each in
+signoff/pending (envelope_level, offset_sigma). Every transistor row simulated the five blocks extracted.
+The README's results table and the datasheet's tables were written from this run's folder by
+`make datasheet`.
+
+Two earlier runs the same way failed and were mended before 4b6757f. On 55a3d5c (latch units of
+0.42 x 3.5 um) pattern_weak missed one notch at ss_cold and fs_cold, and the model bench stopped at
+ss_cold because its pseudo-resistor sweep had not converged (799 s, exit 2). On 5e10ea4 the sweep on the
+pair alone still failed at ss_cold, 0.5 V peak and 30% depth, and the bench stopped on its own check,
+which the spec check reported as an error; that run was stopped before its faults check ended. The design notes give the causes and fixes.
+
+## Earlier runs
+
 The whole of CI on commit 00d3afb in a clean clone with an empty HOME and a copy of shared/ beside it,
 on this machine's 8 cores, on 2026-12-24, with no other simulation running:
 

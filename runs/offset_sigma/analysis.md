@@ -1,8 +1,10 @@
 # Offset sigma: analysis
 
 offset_sigma holds the falling trip's random offset to a sigma of 4 mV (30 samples at tt). The drawn
-comparator with latch units of 0.42 x 2 um gives about 5.3 mV extracted, while the specification's row
-random_offset, every sample within 20 mV of nominal, holds with a largest sample near 10 mV.
+comparator with latch units of 0.42 x 2 um gave 5.29 mV with only the comparator extracted and 4.25 mV in
+the CI run of 4b6757f, with all five blocks extracted. A sigma from 30 samples carries a standard error of
+about 13%. The specification's row
+random_offset, every sample within 20 mV of nominal, holds with a largest sample of 8.5 mV.
 
 The latch carries most of the sigma, and larger latch units reduce it (attempts 1 to 3: 4.08, 3.74 and
 3.42 mV extracted). Each larger latch also loads both latch nodes with more gate and wiring capacitance.
