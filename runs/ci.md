@@ -21,6 +21,11 @@ signoff/pending (envelope_level, offset_sigma). Every transistor row simulated t
 The README's results table and the datasheet's tables were written from this run's folder by
 `make datasheet`.
 
+CI ran a second time the same way on commit 16bb3f0, which changes only documents, records and a fault's
+header text. It exited 0 in 763 s with the same verdicts and 62 tests passed, and `make datasheet` on its
+folder wrote tables and plots identical to those from the run of 4b6757f, so the tables that name that
+run hold for 16bb3f0 as well.
+
 Two earlier runs the same way failed and were mended before 4b6757f. On 55a3d5c (latch units of
 0.42 x 3.5 um) pattern_weak missed one notch at ss_cold and fs_cold, and the model bench stopped at
 ss_cold because its pseudo-resistor sweep had not converged (799 s, exit 2). On 5e10ea4 the sweep on the
