@@ -21,7 +21,7 @@ xd2 pump pump env vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1 ad=4.06 as=4.
 
 * hold capacitor
 * the next stages' gates and the wires already put about 0.17 pf on env
-xc2 env vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pf, so the bleed falls at 0.08 to 0.19 v/us and the ripple stays under 25 mv
+xc2 env vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pf, so the bleed falls at 0.076 to 0.18 v/us extracted and the ripple stays under 25 mv
 
 * bleed sink, two reference units
 xb1 env nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 40 na in all, as one unit would fall slower than the first circuit at ss_cold

@@ -266,7 +266,7 @@ netlist. The figures are those of the CI run named under Characteristics.
      - 95.2 x 35.7
      - 66
      - 189
-     - startup
+     - reference_settle
 
 The averager's two well diodes are not in the layout that LVS compares, because Magic extracts no well
 diode. The benches that judge leakage (averager, pattern, notch, long average and the model's averager

@@ -376,7 +376,9 @@ D2 asks, pump and env still shared 1.15 fF along the generator's full-length con
 macro's envelope bench then gave 25.1 mV of ripple at ff_hot and 0.7 V peak, over the 25 mV row. The
 series diode's contacts now cover only the middle fifth of each row, and the metal leaves pump's row
 upward and env's downward. That cut the coupling to 0.6 fF, and the macro's envelope bench now gives at
-most 22.5 mV of ripple (ff_hot, 0.7 V peak) and a floor of 137.0 mV at fs_cold (CI run of 4b6757f). The hold capacitor and the bleed are unchanged.
+most 22.5 mV of ripple (ff_hot, 0.7 V peak) and a floor of 137.0 mV at fs_cold (CI run of 4b6757f). The hold capacitor and the bleed are unchanged. With the detector drawn, env's fall at the start of a notch is 0.076 V/us at ss_cold and 0.5 V peak
+(CI run of 4b6757f), a little under the plan's 0.08 V/us, against 0.082 V/us when the detector was a
+schematic. The pulse width and pattern rows at that corner still hold.
 
 The kit's MIM generator joins an array's plates only along each column, and each unit's bottom plate
 rises to metal 4 along its east side. C1 is therefore four placed units on one metal 3 plate, with pump

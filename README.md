@@ -170,7 +170,7 @@ estimated loads of circuit/regenslicer.spice, because the top level is not drawn
 | test_mux | 15.6 x 10.5 | 12 devices, 8 ports | 30 | mux_avg_leakage, the pad's leakage onto avg in normal mode |
 | averaging_filter | 91.3 x 78.7 | 33 devices, 5 ports | 492 | average_dc |
 | comparator | 66.4 x 44.6 | 59 devices, 6 ports | 396 | comparator_skew |
-| beta_reference | 95.2 x 35.7 | 66 devices, 4 ports | 189 | startup, the settling after a 10 us supply ramp |
+| beta_reference | 95.2 x 35.7 | 66 devices, 4 ports | 189 | reference_settle, the settling after a 10 us supply ramp |
 
 The envelope detector's coupling capacitor is four equal MIM units with rf on their bottom plate, the
 clamp has pump on its two inner diffusions, and the series diode's contacts cover only the middle of each
