@@ -26,6 +26,11 @@ header text. It exited 0 in 763 s with the same verdicts and 62 tests passed, an
 folder wrote tables and plots identical to those from the run of 4b6757f, so the tables that name that
 run hold for 16bb3f0 as well.
 
+After a review of the diff, 3dc40cf changed a netlist comment, two row names in the documents and a
+design note, and CI ran a third time, as `HOME=$(mktemp -d) bash .ci/run` in a clean clone. It exited 0
+in 766 s with the same verdicts, 62 tests passed, and `make datasheet` on its folder again wrote
+identical tables and plots.
+
 Two earlier runs the same way failed and were mended before 4b6757f. On 55a3d5c (latch units of
 0.42 x 3.5 um) pattern_weak missed one notch at ss_cold and fs_cold, and the model bench stopped at
 ss_cold because its pseudo-resistor sweep had not converged (799 s, exit 2). On 5e10ea4 the sweep on the
