@@ -9,18 +9,21 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 JOBS ?= 2
 
-.PHONY: all pattern check test layout layout-png signoff sim cases long-average crossings datasheet clean
+.PHONY: all pattern requirements check test layout layout-png signoff sim cases long-average crossings datasheet clean
 
 all: pattern
 
 # main job: the pattern at the typical corner, with its plot
-pattern: layout
+pattern: requirements layout
 	signoff sim signoff/regenslicer.toml pattern --corner tt --at amp=0.5 --at depth=0.3
 	$(PYTHON) -m regenslicer.pulses bits --vdd 1.8 build/signoff/regenslicer.sim.pattern/spec/pattern/tt_amp_0.5_depth_0.3/pattern.dat
 	$(PYTHON) -m regenslicer.plot build/signoff/regenslicer.sim.pattern/spec/pattern build/pattern_tt.png
 
 # every check: the product code's tests, the drawn blocks, then the whole sign-off of each configuration
 check: test layout signoff
+
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -45,8 +48,11 @@ layout-png: layout
 	        -r layout/png.py || exit 1; \
 	done
 
+# every configuration is run whatever another one gives, and the target fails at the end if any failed
 signoff: layout
-	@for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@failed=""; \
+	for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || failed="$$failed $$config"; done; \
+	if [ -n "$$failed" ]; then echo "signoff failed on:$$failed"; exit 1; fi
 
 # one bench at one corner, as in: make sim BENCH=pattern CORNER=ss_cold AT="amp=0.5 depth=0.3"
 sim: layout
@@ -62,7 +68,7 @@ long-average: layout
 # shortest bench of each block at the crossings outside the lock, in a scratch clone
 # JOBS=1 while another simulation is running, so that no more than two run at once
 crossings:
-	$(PYTHON) runs/crossings.py --jobs $(JOBS)
+	$(PYTHON) -m regenslicer.crossings --jobs $(JOBS)
 
 # datasheet tables and plots from the last whole run, named as RUN_NAME, as in:
 # make datasheet RUN=/tmp/clone/build/signoff/regenslicer RUN_NAME="CI run of commit abc1234"

@@ -1,4 +1,4 @@
-notch bench: one 3 us notch after 20 us of carrier
+notch bench: one notch, 3 us unless width is set, after 20 us of carrier
 .include ../circuit/regenslicer.spice
 .include carrier.spice
 .include pads.spice
@@ -6,13 +6,13 @@ notch bench: one 3 us notch after 20 us of carrier
 .include average_preset.spice
 .include average_wells.spice
 
-.param amp=0.5 depth=0.3
+.param amp=0.5 depth=0.3 width=3
 .param env0=0 pump0=0 avg0=0
 
 vsupply vdd 0 {vdd}
 xdut rf dout test tin tavg vdd 0 regenslicer
 xwells xdut.env_sel xdut.avg 0 average_wells
-vmod mod 0 pwl(0 1 19.95u 1 20.05u {1-depth} 22.95u {1-depth} 23.05u 1)
+vmod mod 0 pwl(0 1 19.95u 1 20.05u {1-depth} {(19.95+width)*1e-6} {1-depth} {(20.05+width)*1e-6} 1)
 .ic v(xdut.env)={env0} v(xdut.xenv.pump)={pump0} v(xdut.avg)={avg0}
 
 .control

@@ -441,8 +441,57 @@ pseudo-resistor's sweep, run on the whole filter with the follower's tail off, f
 0 C, fell back to transient operating points and gave currents of picoamps to tens of nanoamps with
 the wrong sign. With the tail off the follower's stack floats, and at 0 C its leakage is far below what
 Newton iteration resolves. The sweep now runs on the pseudo-resistor's two devices alone, taken from the
-averaging filter's netlist, with the well diodes, and stops with an error if gmin or source stepping
-failed at any point. The first such sweep kept the 1e15 Ohm shunt of every node, and at ss_cold and
+averaging filter's netlist, with the well diodes, and at first stopped with an error if gmin or source
+stepping failed at any point (see Convergence path of the pseudo-resistor's sweep). The first such sweep kept the 1e15 Ohm shunt of every node, and at ss_cold and
 0.5 V peak it failed in the same way, with 0.2 nA on a false branch of the pair's middle node. Without
 the shunt, and with gmin at 1e-15, the sweep converges at every point in femtoamps. The capacitance on
 avg is still taken from the whole filter.
+
+Convergence path of the pseudo-resistor's sweep
+-----------------------------------------------
+
+CI failed on a clean clone on another machine of the same kind, although it passed here. The model bench
+stopped at ss_cold, 0.5 V peak and 30% depth, because that host's ngspice logged "Dynamic gmin stepping
+failed" and then "True gmin stepping completed" for the pseudo-resistor's sweep, and the bench refused any
+log that held the words "stepping failed". The sweep had converged. The convergence path of one deck
+differs between hosts, so the bench now judges the result: every point of the sweep must be present, on
+its voltage and finite, and the log must hold none of ngspice's own words for an abandoned analysis
+(aborted simulation, iteration limit). A sweep that reached its points through any stepping aid is
+taken. The same run showed that the check target stopped at the first configuration that failed, so
+test_mux was never judged there. make check now runs every configuration and fails at its end if any
+failed.
+
+Lone 2 us notch at the low end of the coil range
+------------------------------------------------
+
+A single 2 us notch at 30% depth after 20 us of carrier gave no pulse at ss_cold and 0.5 V peak, and
+0.77 us at fs_cold, with the five blocks extracted. The locked pattern passed only because its 2 us notch
+follows a 10 us notch. At 0 C and 0.5 V peak the envelope idles near 157 mV and falls at the bleed's
+0.076 V/us, so it crosses a falling trip 75 mV below the average about 1.1 us into the notch and
+reaches only 30 to 40 mV of overdrive before the carrier returns. The comparator then needed 1.9 us at
+20 mV of overdrive, because each latch node of pfet_01v8 units swings 0.8 to 0.9 V. Fewer inn units or
+a smaller hold capacitor recover the short notch alone, but the first brings the rising trip toward the
+average so that the deep 3 us notch at ff_hot is released after 4 us, and the second raises the ripple
+past 25 mV.
+
+The latch was rebuilt from pfet_01v8_lvt units, which sit 0.3 to 0.55 V below vdd, so the latch nodes
+swing about half as far. Low-threshold units of l = 2 um spread the hysteresis from 9.6 mV at fs_hot to
+29 mV at ss_cold at the landed 5/4 ratio, because at fs_hot they run with only 0.2 to 0.25 V of gate
+drive and the latch swings about 0.15 V (see Hysteresis of a low-threshold latch). Units of l = 3 um at a
+4/3 ratio, three diode and four cross-coupled units a side, hold it within 19 to 38 mV. The tail went
+from seven to nine bias units and the sinks to nine on foldl and ten on foldr, whole units, so the extra
+sink on foldr moves both trips toward the average and the half-width unit is gone. The comparator now
+switches in 0.59 to 1.16 us at 20 mV of overdrive, extracted. The records of the four attempts are in
+runs/short_notch/.
+
+Hysteresis of a low-threshold latch
+-----------------------------------
+
+With the latch of 0.42 by 2 um pfet_01v8_lvt units at the 5/4 ratio, the ramp bench gave 9.6 mV of
+hysteresis at fs_hot against the specification's 15 mV, and raising the ratio to 3/2 took ss_cold to
+49 mV against 45 mV. At fs_hot the on side of the latch sits only 0.2 V below vdd and the off side about
+50 mV below it, so the off side's cross-coupled units leave saturation and the latch flips back before
+the current ratio that sets the hysteresis is reached. Longer units need more gate drive for the same
+current, which narrowed the spread from a factor of three to a factor of two. l = 3 um was kept, as
+l = 4 um slowed the release at ff_hot by about 0.1 us.
+

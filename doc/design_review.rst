@@ -5,8 +5,10 @@ The plan was reviewed before design work by reworking concrete cases through it 
 stability and start-up at the worst corner, the benches' sequences and their CPU time) and recomputing its
 budgets. A second review of the plan added the cases S1 and S2. A third review, of the first circuit run at
 the kit's skews, added the cases C1 to C7. A fourth, of the plan for drawing the other four blocks and the
-top level, added the cases D1 to D4. The table keeps each failing case, its
-severity, the fix, and the test or run that covers it.
+top level, added the cases D1 to D4. Runs of the drawn blocks outside their own rows added E1 and E2. The
+review of the plan for the load modulator added M1 to M5, whose runs come with the load modulator
+and are not built yet. The table keeps each failing case, its severity, the fix, and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +181,59 @@ severity, the fix, and the test or run that covers it.
        macro. Until then the wire-load estimates between the blocks stay in the macro's netlist, and the
        model's notch and the binding rows use the same netlist.
      - model_agreement at the five corners; the top level is not drawn yet (signoff/pending)
+   * - E1
+     - A lone 2 us notch at 30% depth after 20 us of carrier gave no pulse at ss_cold and 0.5 V peak and
+       0.77 us at fs_cold, with the five blocks extracted. The envelope's drop in the notch barely passed
+       a falling trip 75 mV below the average, and the comparator needed 1.9 us at 20 mV of overdrive at
+       0 C. The locked pattern passed only because its 2 us notch follows a 10 us notch.
+     - serious
+     - The latch is built from pfet_01v8_lvt units of 0.42 by 3 um, three diode and four cross-coupled a
+       side, which swing half as far, with nine tail units and sinks of nine and ten units. The comparator
+       switches in 0.59 to 1.16 us at 20 mV of overdrive, and the rising trip stays 54 to 60 mV below the
+       average at ff_hot, so the deep 3 us notch is still released in time.
+     - rows short_notch and short_notch_width (notch bench with width = 2, 30% and 100% depth, 0.5, 0.6
+       and 0.7 V peak, five corners, extracted); runs/short_notch/
+   * - E2
+     - The model bench refused any log holding "stepping failed", and on another host of the same kind
+       ngspice reached the same converged sweep through true gmin stepping after dynamic gmin stepping
+       failed, so CI failed there. The check target then stopped at the first configuration that failed.
+     - serious
+     - The bench judges the sweep's points (all present, on their voltages, finite) and ngspice's own words
+       for an abandoned analysis. make check runs every configuration and fails at its end.
+     - pytest of the sweep check on a converged, an aborted and a short sweep (tests/cases/pseudo_*);
+       CI on a clean clone
+   * - M1
+     - Nothing judged the modulator's strength: a weak load switch would still be decoded by relative
+       thresholds, and the duty cycle, the power while transmitting and the receiver after an answer had no
+       row.
+     - serious
+     - The load modulator's main function, start-up, logic bench and slack are rows of the specification,
+       and its budgets become project rows (modulation index, rf index, transmit power, duty cycle, the
+       receiver after an answer), with a missing bit counted below 5% of the source current.
+     - not run: the load modulator is not built yet (signoff/pending)
+   * - M2
+     - A modulator added to regenslicer's schematic would not match the receiver's drawn layout, and
+       dropping the layout key would take every binding row off the extracted receiver.
+     - serious
+     - load_modulator is a second hard macro sharing rf, vdd and vss, and benches of the answer instantiate
+       both tops.
+     - not run: the load modulator is not built yet
+   * - M3
+     - A phase register loaded at count 0 leaves a one-period sliver in mod on a change of tx_data.
+     - moderate
+     - The phase register loads on the edge where the count wraps from 127 to 0, and the logic bench fails
+       on any mod level shorter than eight carrier periods.
+     - not run: the load modulator's logic is not written yet
+   * - M4
+     - bit_clock taken from the counter sits high through reset, so the first bit has no rising edge.
+     - minor
+     - bit_clock is registered, low in reset and high for the first half of each bit period.
+     - not run: the load modulator's logic is not written yet
+   * - M5
+     - A clock slicer biased by a pseudo-resistor drifts while tx_en is low and takes milliseconds to
+       recover, so no clock would come within 2 us of tx_en.
+     - serious
+     - The slicer's input is biased near mid-supply by a res_high_po divider of about 2 MOhm a side,
+       switched by tx_en.
+     - not run: the clock slicer is not built yet
+

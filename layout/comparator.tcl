@@ -4,9 +4,8 @@ begin comparator
 # unit sizes
 set pair_unit {w 8 l 1.6}
 set bias_unit {w 1 l 2}
-set latch_unit {w 0.42 l 2}
+set latch_unit {w 0.42 l 3}
 set sink_unit {w 1 l 16}
-set half_sink_unit {w 0.5 l 16}
 set cascode_unit {w 4 l 0.5}
 set mirror_unit {w 0.42 l 1}
 set buffer_units {n {w 0.42 l 0.5} p {w 1 l 0.5}}
@@ -47,7 +46,6 @@ set roles {
     sd        {west sinkb  east vss    gate sinkb}
     sl        {west foldl  east vss    gate sinkb}
     sr        {west foldr  east vss    gate sinkb}
-    sh        {west foldr  east vss    gate sinkb}
     bn        {west out    east vss    gate single}
     ms        {west vss    east single gate mirror}
     md        {west mirror east vss    gate mirror}
@@ -62,15 +60,16 @@ set pair_rows {
     a  1 {dummy inn inn inp inn inn inn dummy}
     b -1 {dummy inn inn inn inp inn inn dummy}
 }
-set bias_order {sb2 sb1 tail tail tail tail tail tail tail sb3 sb4}
+set bias_order {sb2 sb1 tail tail tail tail tail tail tail tail tail sb3 sb4}
 # latch rows upper first, with a dummy column in the middle to carry the risers
+# three diode units a side cannot sit on the array's centre, so dl and dr share a centroid of their own
 set latch_rows {
-    l0 {vdd_dummy dl dr xl vdd_dummy xr dr dl vdd_dummy}
-    l1 {vdd_dummy xr xl xr vdd_dummy xl xr xl vdd_dummy}
-    l2 {vdd_dummy dr dl xl vdd_dummy xr dl dr vdd_dummy}
+    l0 {vdd_dummy dl xl vdd_dummy vdd_dummy dr xr vdd_dummy vdd_dummy}
+    l1 {vdd_dummy xl xr dr vdd_dummy dl xr xl vdd_dummy}
+    l2 {vdd_dummy dr xr dl vdd_dummy vdd_dummy xl vdd_dummy vdd_dummy}
 }
-# sink column from the top, with the half-width foldr unit at the centre
-set sink_order {vss_dummy sd sl sr sl sr sl sr sr sh sl sr sl sr sl sl sr vss_dummy}
+# sink column from the top, foldr's ten units on the even places around foldl's nine
+set sink_order {vss_dummy sd sr sl sr sl sr sl sr sl sr sl sr sl sr sl sr sl sr sl sr vss_dummy}
 
 # risers beyond each end of the pair array, by distance from the end column
 set end_risers {foldr 0.0 tail 1.2 inn 2.4}
@@ -236,9 +235,8 @@ foreach side {1 -1} {
     set finger($side) [unit sky130_fd_pr__pfet_01v8_lvt $pair_unit $side]
 }
 set bias_cell [unit sky130_fd_pr__pfet_01v8 $bias_unit -1]
-set latch_cell [unit sky130_fd_pr__pfet_01v8 $latch_unit 1]
+set latch_cell [unit sky130_fd_pr__pfet_01v8_lvt $latch_unit 1]
 set sink_cell [unit sky130_fd_pr__nfet_01v8 $sink_unit 1]
-set half_sink_cell [unit sky130_fd_pr__nfet_01v8 $half_sink_unit 1]
 set cascode_cell [unit sky130_fd_pr__nfet_01v8_lvt $cascode_unit 1]
 set mirror_cell [unit sky130_fd_pr__nfet_01v8 $mirror_unit -1]
 set inverter_n [unit sky130_fd_pr__nfet_01v8 [dict get $buffer_units n] -1]
@@ -435,7 +433,7 @@ line vss [expr {$sink_x + [lindex [dict get $geometry($sink_cell) east] 0]}] m2
 set index 0
 foreach role $sink_order {
     set name s$index
-    place $name [expr {$role eq "sh" ? $half_sink_cell : $sink_cell}] $sink_x [expr {$sink_top - $index * $sink_row}]
+    place $name $sink_cell $sink_x [expr {$sink_top - $index * $sink_row}]
     connect s $name $role
     if {$role eq "vss_dummy"} {
         tie $name
@@ -444,7 +442,6 @@ foreach role $sink_order {
     incr index
 }
 matched sl sr
-matched sl sh
 foreach key {feed.foldl c.foldl} {
     meet foldl $key
 }

@@ -158,6 +158,26 @@ def model_table(runs):
     return rows
 
 
+SHORT_CASES = [(amp, depth) for amp in (0.5, 0.6, 0.7) for depth in (0.3, 1.0)]
+
+
+def short_notch_table(table, runs):
+    """Pulse width of the lone 2 us notch: the transistors' from the short_notch_width row, and the model's."""
+    rows = []
+    for corner in CORNERS:
+        cells = [corner]
+        for amp, depth in SHORT_CASES:
+            where = f"{corner} amp={amp} depth={depth} width=2.0"
+            found = [entry["value"] for entry in table if entry["row"] == "short_notch_width" and entry["where"] == where]
+            if len(found) != 1 or not found[0]:
+                raise RecordError(f"the run holds no short_notch_width figure at {where}")
+            printed = runs.get((corner, amp, depth), (None, {}))[1]
+            modelled = number(printed["model_short_width_us"]) if "model_short_width_us" in printed else "not run"
+            cells.append(f"{number(found[0])} / {modelled}")
+        rows.append(cells)
+    return rows
+
+
 # plots
 
 def pyplot():
@@ -298,6 +318,8 @@ def main(argv=None):
         (root / "README.md").write_text(head + README_START + "\n" + note + markdown_table(rows, HEADER)
                                         + README_END + tail)
         table = values(run)
+        (root / "doc" / "short_notch.rst").write_text(
+            note + rst_table(short_notch_table(table, runs), ["Corner"] + [f"{amp:g} V, {depth:.0%}" for amp, depth in SHORT_CASES]))
         plot_trips(table, root / "doc" / "trips.png")
         plot_pulse_widths(root, run, root / "doc" / "pulse_width.png")
         plot_envelope(runs, root / "doc" / "envelope.png")

@@ -266,8 +266,34 @@ def pseudo_resistor():
     return "\n".join(lines)
 
 
+STEP = 0.005
+
+# ngspice's own words when it gives up on an analysis. the words of a convergence aid that failed
+# before another one succeeded ("Dynamic gmin stepping failed", then "True gmin stepping completed")
+# differ between hosts on the same deck, so they are not read
+ABORTED = ("simulation(s) aborted", "iteration limit reached", "analysis failed", "no convergence")
+
+
+def sweep_problem(log, sweep, values, start, stop, step):
+    """Why a dc sweep has no solution at some point, or None when every point is present and finite."""
+    words = [line.strip() for line in log.splitlines() if any(word in line.lower() for word in ABORTED)]
+    if words:
+        return f"was aborted ({words[0]})"
+    # ngspice steps from start and stops at the last point that does not pass stop
+    expected = math.floor((stop - start) / step + 1e-6) + 1
+    last = start + (expected - 1) * step
+    if len(sweep) != expected or len(values) != expected:
+        return f"holds {len(sweep)} of its {expected} points"
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(values))):
+        return "holds a point that is not a number"
+    if abs(sweep[0] - start) > step / 10 or abs(sweep[-1] - last) > step / 10:
+        return f"runs from {sweep[0]:.4f} to {sweep[-1]:.4f} V instead of {start:.4f} to {last:.4f} V"
+    return None
+
+
 def averager_off_run(setting, level):
     """Pseudo-resistor current against its voltage, and the capacitance on avg with the follower's tail off."""
+    start, stop = round(max(level - 0.3, 0.02), 4), round(level + 0.3, 4)
     # the pair alone, because with the tail off the follower's stack floats, and at 0 C the sweep of the
     # whole filter fails to converge and falls back to transient operating points. no rshunt here: at
     # 0 C it put the pair's middle node on a false branch with 0.2 nA flowing
@@ -282,14 +308,15 @@ vavg avg 0 dc {level}
 set wr_singlescale
 set wr_vecnames
 option klu
-dc vavg {max(level - 0.3, 0.02):.4f} {level + 0.3:.4f} 0.005
+dc vavg {start:.4f} {stop:.4f} {STEP}
 wrdata pseudo.dat i(vavg)
 .endc
 """
     simulate(setting, "pseudo", body)
-    if "stepping failed" in (setting.folder / "pseudo.log").read_text():
-        raise BenchError("the pseudo-resistor's sweep did not converge at every point, see pseudo.log")
     sweep = columns(setting, "pseudo.dat", ["i(vavg)"])
+    problem = sweep_problem((setting.folder / "pseudo.log").read_text(), sweep["time"], sweep["i(vavg)"], start, stop, STEP)
+    if problem:
+        raise BenchError(f"the pseudo-resistor's sweep {problem}, see pseudo.log")
     difference = level - sweep["time"]
     order = np.argsort(difference)
     difference, current = difference[order], sweep["i(vavg)"][order]
@@ -437,8 +464,8 @@ print onoise_total
 
 # transistors
 
-def notch_run(setting):
-    """The notch bench's own deck, with the corner's header and netlist, for the transistors' pulse width."""
+def notch_deck(setting):
+    """The notch bench's deck for a 3 us notch at the setting's coil level and depth, without its title and end."""
     text = (ROOT / "benches" / "notch.sp").read_text()
     lines = []
     for line in text.splitlines()[1:]:
@@ -447,11 +474,16 @@ def notch_run(setting):
         if line.startswith(".include "):
             line = f".include {ROOT}/benches/{line.split()[1]}"
         if line.startswith(".param amp="):
-            line = f".param amp={setting.amp} depth={setting.depth}"
+            line = f".param amp={setting.amp} depth={setting.depth} width=3"
         if line.strip() == ".end":
             continue
         lines.append(line)
-    figures = simulate(setting, "notch", "\n".join(lines))
+    return "\n".join(lines)
+
+
+def notch_run(setting):
+    """The notch bench's own deck, with the corner's header and netlist, for the transistors' pulse width."""
+    figures = simulate(setting, "notch", notch_deck(setting))
     needed(figures, "notch", "rf_peak_mv", "avg_preset_mv")
     try:
         width, count = pulses.notch_width(setting.folder / "notch.dat", setting.vdd)
@@ -491,6 +523,7 @@ def main():
     macro = model.Macro(values)
     comparator = macro.comparator
     width = model.notch_pulse_width(macro, setting.amp, setting.depth)
+    short_width = model.notch_pulse_width(macro, setting.amp, setting.depth, width=2e-6)
     rate, bits, tail, margin = model.bit_error_rate(macro, setting.amp, setting.depth)
     acquisition = model.acquisition_time(macro, setting.amp, setting.depth)
     limit = model.drift_limit(macro, setting.amp)
@@ -512,6 +545,7 @@ def main():
     print(f"transistor_rf_peak_mv = {transistor['rf_peak_mv']:.1f}")
     print(f"model_width_us = {width * 1e6:.4f}")
     print(f"pw_error_us = {abs(width - transistor_width) * 1e6:.4f}")
+    print(f"model_short_width_us = {short_width * 1e6:.4f}")
     print(f"ber = {rate:.4g}")
     print(f"ber_bits = {bits}")
     print(f"ber_tail = {tail:.4g}")

@@ -74,6 +74,12 @@ def pattern_errors(record, vdd, expected=5):
 
 def notch_width(record, vdd):
     """Width of the one pulse in the record's one notch window, in seconds; 0 where there is no pulse."""
+    width, inside, _ = notch_pulses(record, vdd)
+    return width, inside
+
+
+def notch_pulses(record, vdd):
+    """(width, pulses in the notch window, pulses in the whole record from the counting start)."""
     data = read(record, ["mod", "dout"])
     found = notches(data["time"], data["mod"])
     if len(found) != 1:
@@ -81,13 +87,14 @@ def notch_width(record, vdd):
     start, end = found[0]
     if data["time"][-1] < end + GRACE:
         raise RecordError(f"{record}: the record ends before the notch's window")
-    inside = [pulse for pulse in pulses(data["time"], data["dout"], vdd) if start <= pulse[0] <= end + GRACE]
+    found = pulses(data["time"], data["dout"], vdd)
+    inside = [pulse for pulse in found if start <= pulse[0] <= end + GRACE]
     if not inside:
-        return 0.0, 0
+        return 0.0, 0, len(found)
     rise, fall = inside[0]
     if fall is None:
         raise RecordError(f"{record}: dout is still high at the end of the record")
-    return fall - rise, len(inside)
+    return fall - rise, len(inside), len(found)
 
 
 def recovered_bits(record, vdd, bits=8, period=16e-6):
@@ -128,8 +135,8 @@ def main(argv=None):
             sent, read_back = recovered_bits(args.record, args.vdd)
             print(f"sent {sent}, recovered {read_back}")
         else:
-            width, count = notch_width(args.record, args.vdd)
-            print(f"notch_pulses = {count}\nwidth_us = {width * 1e6:.4f}")
+            width, count, total = notch_pulses(args.record, args.vdd)
+            print(f"notch_pulses = {count}\npulse_count = {total}\nwidth_us = {width * 1e6:.4f}")
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

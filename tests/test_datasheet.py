@@ -32,3 +32,27 @@ def test_missing_values_fail(tmp_path):
     with pytest.raises(RecordError, match="no such table of values"):
         datasheet.values(tmp_path)
     assert datasheet.main([str(tmp_path), "--name", "test", "--root", str(tmp_path)]) == 1
+
+
+def short_table(skip=None):
+    table = []
+    for corner in datasheet.CORNERS:
+        for amp, depth in datasheet.SHORT_CASES:
+            if (corner, amp, depth) != skip:
+                table.append({"row": "short_notch_width", "where": f"{corner} amp={amp} depth={depth} width=2.0",
+                              "value": f"{1 + amp + depth:.2f}"})
+    table.append({"row": "pulse_width", "where": "tt amp=0.5 depth=0.3", "value": "2.9"})
+    return table
+
+
+def test_short_notch_cells_pair_transistors_with_the_model():
+    runs = {("tt", 0.5, 0.3): (None, {"model_short_width_us": 1.75})}
+    rows = datasheet.short_notch_table(short_table(), runs)
+    assert rows[0][:3] == ["tt", "1.8 / 1.75", "2.5 / not run"]
+    assert rows[0][3] == "1.9 / not run"
+    assert len(rows) == 5 and all(len(row) == 7 for row in rows)
+
+
+def test_short_notch_table_refuses_a_missing_figure():
+    with pytest.raises(RecordError, match="ss_cold amp=0.6 depth=1.0"):
+        datasheet.short_notch_table(short_table(skip=("ss_cold", 0.6, 1.0)), {})

@@ -1,11 +1,14 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.special import i0e
 
-from regenslicer import model, model_bench, ramp
+from regenslicer import model, model_bench, ramp, records
+
+CASES = Path(__file__).parent / "cases"
 
 
 def doubler(scale=1e-9, slope=0.04, bleed=40e-9, pump_c=4e-12, env_c=0.4e-12, tank_tau=0.13e-6):
@@ -225,3 +228,41 @@ def test_pseudo_resistor_is_read_from_the_filter(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
     with pytest.raises(model_bench.BenchError, match="1 pseudo-resistor devices"):
         model_bench.pseudo_resistor()
+
+
+def sweep_case(name):
+    data = records.read(CASES / f"{name}.dat", ["i(vavg)"])
+    log = (CASES / f"{name}.log").read_text()
+    return model_bench.sweep_problem(log, np.asarray(data["time"]), np.asarray(data["i(vavg)"]), 0.02, 0.44, 0.005)
+
+
+def test_sweep_that_converged_after_a_failed_aid_is_taken():
+    assert sweep_case("pseudo_converged") is None
+
+
+@pytest.mark.parametrize("name, message", [("pseudo_aborted", "was aborted"), ("pseudo_short", "holds 70 of its 85 points")])
+def test_sweep_without_a_solution_everywhere_is_refused(name, message):
+    assert message in sweep_case(name)
+
+
+def test_sweep_whose_stop_is_off_its_grid_is_taken():
+    data = records.read(CASES / "pseudo_converged.dat", ["i(vavg)"])
+    assert model_bench.sweep_problem("", np.asarray(data["time"]), np.asarray(data["i(vavg)"]), 0.02, 0.4438, 0.005) is None
+
+
+def test_sweep_over_the_wrong_range_is_refused():
+    data = records.read(CASES / "pseudo_converged.dat", ["i(vavg)"])
+    sweep = np.asarray(data["time"]) + 0.05
+    assert "runs from 0.0700" in model_bench.sweep_problem("", sweep, np.asarray(data["i(vavg)"]), 0.02, 0.44, 0.005)
+
+
+def test_notch_deck_keeps_every_parameter_of_the_bench(monkeypatch, tmp_path):
+    for name, value in (("DIR", tmp_path), ("HEADER", "h"), ("NETLIST", "n"), ("VDD", "1.8"), ("AMP", "0.7"), ("DEPTH", "1.0")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    bench = (Path(__file__).parent.parent / "benches" / "notch.sp").read_text()
+    deck = model_bench.notch_deck(model_bench.Setting())
+    wanted = {word.split("=")[0] for line in bench.splitlines() if line.startswith(".param amp=") for word in line.split()[1:]}
+    given = {word.split("=")[0] for line in deck.splitlines() if line.startswith(".param amp=") for word in line.split()[1:]}
+    assert wanted == given == {"amp", "depth", "width"}
+    assert ".param amp=0.7 depth=1.0 width=3" in deck
+

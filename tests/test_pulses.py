@@ -59,6 +59,18 @@ def test_notch_width():
     assert width == pytest.approx(2.6e-6, abs=5e-9)
 
 
+def test_pulse_before_a_short_notch_counts_in_the_record_only():
+    width, inside, total = pulses.notch_pulses(CASES / "notch_2us_extra.dat", 1.8)
+    assert (inside, total) == (1, 2)
+    assert width == pytest.approx(1.8e-6, abs=5e-9)
+
+
+def test_chatter_in_a_short_notch_gives_two_pulses_and_the_first_width():
+    width, inside, total = pulses.notch_pulses(CASES / "notch_2us_chatter.dat", 1.8)
+    assert (inside, total) == (2, 2)
+    assert width == pytest.approx(0.4e-6, abs=5e-9)
+
+
 def test_notch_without_pulse_is_zero_width():
     assert pulses.notch_width(CASES / "notch_no_pulse.dat", 1.8) == (0.0, 0)
 

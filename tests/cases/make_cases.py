@@ -1,4 +1,4 @@
-"""Writes the synthetic records in this folder (every .dat here but none other). Run: python3 tests/cases/make_cases.py"""
+"""Writes the synthetic records in this folder (every .dat and .log here but none other). Run: python3 tests/cases/make_cases.py"""
 
 from pathlib import Path
 
@@ -79,7 +79,33 @@ def startup(name, ramped, live=100e-9, stop=60e-6, step=0.1e-6):
     write(name, ["time", "i(viramp)", "i(vilive)"], [(t, ramped(t), live) for t in times])
 
 
+SWEEP_LOG = """
+Circuit: pseudo run
+
+Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
+
+Using KLU as Direct Linear Solver
+{middle}
+No. of Data Rows : {rows}
+"""
+CONVERGED = "\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+ABORTED = ("\nWarning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
+           "doAnalyses: iteration limit reached\nrun simulation(s) aborted\n")
+
+
+def sweep(name, middle, start=0.02, stop=0.44, step=0.005, points=None):
+    """A dc sweep of the pseudo-resistor with its log: a junction current of 1e-15 A into 26 mV."""
+    total = round((stop - start) / step) + 1
+    rows = [(start + index * step, 1e-15 * (2.718281828 ** ((0.23 - start - index * step) / 0.026) - 1))
+            for index in range(total if points is None else points)]
+    write(f"{name}.dat", ["v-sweep", "i(vavg)"], rows)
+    (HERE / f"{name}.log").write_text(SWEEP_LOG.format(middle=middle, rows=len(rows)))
+
+
 def main():
+    sweep("pseudo_converged", CONVERGED)
+    sweep("pseudo_aborted", ABORTED, points=37)
+    sweep("pseudo_short", "", points=70)
     delay = 0.4e-6
     good = [(start + delay, start + width + 0.3e-6) for start, width in NOTCHES]
     pattern("pattern_clean.dat", good)
@@ -95,6 +121,10 @@ def main():
           [(t, modulation(t, 1.0, [(20e-6, 3e-6)]), logic(t, [(20.5e-6, 23.1e-6)])) for t in (i * 10e-9 for i in range(2801))])
     write("notch_no_pulse.dat", ["time", "v(mod)", "v(dout)"],
           [(t, modulation(t, 0.3, [(20e-6, 3e-6)]), 0.0) for t in (i * 10e-9 for i in range(2801))])
+    write("notch_2us_extra.dat", ["time", "v(mod)", "v(dout)"],
+          [(t, modulation(t, 0.3, [(20e-6, 2e-6)]), logic(t, [(14e-6, 15e-6), (21e-6, 22.8e-6)])) for t in (i * 10e-9 for i in range(2801))])
+    write("notch_2us_chatter.dat", ["time", "v(mod)", "v(dout)"],
+          [(t, modulation(t, 0.3, [(20e-6, 2e-6)]), logic(t, [(20.8e-6, 21.2e-6), (21.5e-6, 22.6e-6)])) for t in (i * 10e-9 for i in range(2801))])
     ramp("ramp_falling_first.dat", 0.65, 0.58, 0.61)
     ramp("ramp_rising_first.dat", 0.65, 0.58, 0.61, falling_first=False)
     ramp("ramp_wide.dat", 0.4, 0.31, 0.355)

@@ -12,7 +12,7 @@ import time
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/regenslicer.toml"
 LIMITS = "signoff/regenslicer.limits.toml"
 
@@ -177,7 +177,7 @@ def write_record(path, commit, results, total, netlists, drawn):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 runs/crossings.py", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m regenslicer.crossings", description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once, at most two")
     parser.add_argument("--keep", action="store_true", help="keep the scratch clone and its logs")
     args = parser.parse_args(argv)

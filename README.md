@@ -121,19 +121,18 @@ The plot above is the pattern bench at tt, 0.5 V peak and 30% depth, from the sa
 ## Getting started
 
 The project needs ngspice, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and `signoff`, the
-sign-off command of this machine. `.ci/run` installs the Python packages of requirements.txt. On a fresh
-clone, two commands do the main jobs:
+sign-off command of this machine. On a fresh clone, two commands do the main jobs, and each installs the
+Python packages of requirements.txt first:
 
 ```
 git clone <this repository> regenslicer && cd regenslicer
-python3 -m pip install -r requirements.txt
 make pattern
 bash .ci/run
 ```
 
-`make pattern` builds the drawn blocks from their Magic scripts, runs the 8-bit pattern at tt, 0.5 V peak
-and 30% depth, prints the sent and the recovered bits, and writes build/pattern_tt.png. It takes about
-two minutes.
+`make pattern` installs the Python packages, builds the drawn blocks from their Magic scripts, runs the
+8-bit pattern at tt, 0.5 V peak and 30% depth, prints the sent and the recovered bits, and writes
+build/pattern_tt.png. It takes about two minutes.
 
 `bash .ci/run` checks that the tools are on PATH and runs `make check`, which is the test command:
 pytest on the product code, the drawn blocks built from their Magic scripts, then `signoff run` on every
@@ -193,8 +192,8 @@ plate) are caught by the blocks' own rows.
 | circuit/ | one hand-written subcircuit per block, and the top level regenslicer.spice |
 | layout/ | the Magic script of each block, the shared drawing procedures (draw.tcl) and the plot script |
 | benches/ | ngspice decks of every row, with the carrier, pad and output-load fragments |
-| regenslicer/ | the pulse counter, the ramp-record procedure and the settling measure, run as the benches' post scripts; the behavioural model and its bench; the datasheet's generator |
+| regenslicer/ | the pulse counter, the ramp-record procedure and the settling measure, run as the benches' post scripts; the behavioural model and its bench; the datasheet's generator; the crossing script |
 | tests/ | pytest of the product code, with its synthetic records in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations (the macro's and one for each drawn block), the copy of the locked limits, and the open items |
 | doc/ | the datasheet, the design review, the design notes and the plots |
-| runs/ | wall times of the benches and of CI, the recorded attempts on the envelope level and on the comparator's offset sigma, the long run of the average and the crossings, with the commands that made them, and the crossing script |
+| runs/ | wall times of the benches and of CI, the recorded attempts on the envelope level, the comparator's offset sigma and the lone short notch, the long run of the average and the crossings, with the commands that made them |
