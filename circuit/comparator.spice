@@ -62,8 +62,8 @@ xcl left  sinkb foldl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 xcr right sinkb foldr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * latch loads, three diode units and four cross-coupled units a side
-* low-vt units sit about 0.3 to 0.55 v below vdd where the standard pfet sat 0.9 v below, so
-* the latch swings less and flips in about half the time at 0 c. the 4/3 ratio and l = 3 keep
+* low-vt units sit 0.2 to 0.6 v below vdd where the standard pfet sat 0.8 to 0.95 v below, so
+* the latch swings less and switches in about 60% of the time at 0 c. the 4/3 ratio and l = 3 keep
 * the hysteresis above 15 mv at fs_hot, where the low-vt units run deepest in weak inversion
 xdl1 left  left  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdl2 left  left  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 6c03199.
 
 .. list-table::
    :header-rows: 1
@@ -46,37 +46,37 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
    * - pulse_width
      - 2 to 4
      - us
-     - 2.844 to 3.549
-     - 2.502 to 3.307
-     - 3.085 to 3.769
-     - 2.559 to 3.446
-     - 2.517 to 3.352
+     - 2.789 to 3.345
+     - 2.519 to 3.168
+     - 2.978 to 3.509
+     - 2.588 to 3.197
+     - 2.596 to 3.135
      - five blocks extracted
      - met on the schematic
    * - trip_fall
      - 40 to 100
      - mV
-     - 78.6 to 80.51
-     - 75.4 to 77.34
-     - 83.94 to 86
-     - 78.84 to 80.42
-     - 85.95 to 88.38
+     - 76.97 to 78.86
+     - 74.29 to 76.2
+     - 77.88 to 79.8
+     - 74.57 to 76.12
+     - 74.32 to 76.37
      - five blocks extracted
      - met on the schematic
    * - hysteresis
      - 15 to 45
      - mV
-     - 36.17 to 37.32
-     - 35.67 to 36.99
-     - 36.83 to 37.93
-     - 35.69 to 36.76
-     - 37.03 to 38.26
+     - 36.25 to 37.55
+     - 36.76 to 38.34
+     - 27.7 to 28.62
+     - 31.88 to 33.01
+     - 19.43 to 20.11
      - five blocks extracted
      - met on the schematic
    * - random_offset
      - at most 20
      - mV
-     - 0.316 to 8.493
+     - 0.628 to 13.81
      -  
      -  
      -  
@@ -86,7 +86,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
    * - quiescent_power
      - at most 2
      - uW
-     - 0.9875
+     - 1.163
      -  
      -  
      -  
@@ -96,21 +96,21 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
    * - startup
      - at most 50
      - us
-     - 0.825
-     - 13.78
+     - 0.675
+     - 9.875
      - 0.125
-     - 4.825
+     - 2.675
      - 0.275
      - five blocks extracted
      - met
    * - model_agreement
      - at most 0.3
      - us
-     - 0.0161 to 0.069
-     - 0.0329 to 0.122
-     - 0.0054 to 0.1048
-     - 0.0001 to 0.1413
-     - 0.0116 to 0.1726
+     - 0.0089 to 0.025
+     - 0.0582 to 0.099
+     - 0.0011 to 0.0622
+     - 0.0027 to 0.0719
+     - 0.0012 to 0.0735
      - model against five blocks extracted
      - met on the schematic
    * - follower_margin
@@ -143,6 +143,76 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
      - 109
      - five blocks extracted
      - met (stretch)
+   * - uplink_tt
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+     - none
+     - not measured
+   * - uplink
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+     - none
+     - not measured
+   * - clock_start
+     - at most 2
+     - us
+     -  
+     -  
+     -  
+     -  
+     -  
+     - none
+     - not measured
+   * - logic_bench
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+     - none
+     - not measured
+   * - logic_reset
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+     - none
+     - not measured
+   * - flow_slack
+     - at least 0
+     - ns
+     -  
+     -  
+     -  
+     -  
+     -  
+     - none
+     - not measured
+   * - flow_violations
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+     - none
+     - not measured
    * - carrier_weak
      - 490 to 510
      - mV
@@ -160,14 +230,34 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
      - 700.7
      - 700.6
      - 700.5
-     - 700.7
+     - 700.6
+     - five blocks extracted
+     - met on the schematic
+   * - short_notch
+     - exactly 1
+     -  
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - five blocks extracted
+     - met on the schematic
+   * - short_notch_width
+     - 1 to 3
+     - us
+     - 1.654 to 2.194
+     - 1.418 to 2.039
+     - 1.815 to 2.343
+     - 1.517 to 2.076
+     - 1.511 to 2.041
      - five blocks extracted
      - met on the schematic
    * - envelope_level
      - at least 450
      - mV
      - 274.7
-     - 154.9
+     - 154.8
      - 438.3
      - 137
      - 282.3
@@ -177,7 +267,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
      - at least 130
      - mV
      - 274.7
-     - 154.9
+     - 154.8
      - 438.3
      - 137
      - 282.3
@@ -186,10 +276,10 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
    * - envelope_ripple
      - at most 25
      - mV
-     - 15.32 to 19.61
-     - 13.52 to 17.98
+     - 15.34 to 19.44
+     - 13.55 to 17.52
      - 17.8 to 22.51
-     - 14.89 to 19.18
+     - 14.81 to 18.92
      - 15.51 to 20.26
      - five blocks extracted
      - met
@@ -217,7 +307,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
      - at most 10
      - mV
      - 2.983
-     - 7.727
+     - 7.728
      - 2.887
      - 2.077
      - 3.38
@@ -226,17 +316,17 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
    * - average_train
      - at most 10
      - mV
-     - 6.025
-     - 4.811
-     - 8.091
-     - 5.605
-     - 6.808
+     - 6.037
+     - 4.816
+     - 8.126
+     - 5.611
+     - 6.837
      - five blocks extracted
      - met
    * - follower_offset
      - at most 2
      - mV
-     - 1.623
+     - 1.656
      -  
      -  
      -  
@@ -246,27 +336,27 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
    * - comparator_skew
      - at most 0.3
      - us
-     - 0.04554 to 0.0521
-     - 0.04292 to 0.0556
-     - 0.03971 to 0.0453
-     - 0.05217 to 0.0578
-     - 0.03566 to 0.04498
+     - 0.04391 to 0.04852
+     - 0.06122 to 0.07053
+     - 0.01982 to 0.02202
+     - 0.04063 to 0.04429
+     - 0.01155 to 0.0147
      - five blocks extracted
      - met on the schematic
    * - comparator_headroom
      - at least 100
      - mV
-     - 386.2 to 410.5
-     - 490 to 511.9
-     - 251.5 to 281.4
-     - 293.9 to 316.8
-     - 157.1 to 186
+     - 404.1 to 428.7
+     - 506.7 to 528.9
+     - 271.3 to 301.4
+     - 310.9 to 334.2
+     - 176.4 to 205.8
      - five blocks extracted
      - met on the schematic
    * - offset_sigma
      - at most 4
      - mV
-     - 4.249
+     - 5.216
      -  
      -  
      -  

@@ -7,7 +7,7 @@ Description
 regenslicer is an ASK demodulator hard macro for a battery-free 13.56 MHz tag on SKY130. It rectifies
 the coil voltage into an envelope, compares the envelope with its own running average less a designed
 offset, and drives dout high while the carrier is notched. Because the threshold follows the average,
-it tracks the coupling, and an unmodulated carrier never crosses it. The macro draws about 1 uW from
+it tracks the coupling, and an unmodulated carrier never crosses it. The macro draws about 1.2 uW from
 1.8 V and needs no trimming.
 
 ::
@@ -27,8 +27,9 @@ at 0.08 to 0.19 V/us when the carrier is notched. The averaging filter is a back
 pseudo-resistor into about 3.8 pF, with a nanoamp follower in parallel that sets a time constant of 0.3 to
 0.5 ms. The follower sources about eight times more current than it sinks, so a notch pulls the average
 down by only a few millivolts. The comparator has a folded pfet_01v8_lvt input pair whose average-side
-device is five times wider, which puts the falling trip point 75 to 88 mV below the average, and a latch
-of equal pfet units that adds 36 to 38 mV of hysteresis. A beta-multiplier reference on res_high_po biases
+device is five times wider, which puts the falling trip point 74 to 80 mV below the average, and a latch
+of equal pfet_01v8_lvt units that adds 19 to 38 mV of hysteresis and switches in 0.59 to 1.16 us at 20 mV
+of overdrive. A beta-multiplier reference on res_high_po biases
 every block, and a transmission-gate multiplexer gives a tester access to the comparator.
 
 Pins
@@ -109,24 +110,26 @@ taken from block runs at the same corner on the same extracted blocks.
 
 envelope_level is recorded as out of reach with these diodes (the design notes, Envelope level of the
 MOS doubler), and envelope_floor holds the level that the slicing needs. offset_sigma, the project's
-budget for the falling trip's random offset, is missed at 4.25 mV, while the specification's random_offset
-row holds. Larger latch units met the budget but slowed the comparator too much for the pattern at the
-cold corners (the design notes, Random offset of the drawn comparator). Both rows stay open in
-signoff/pending.
+budget for the falling trip's random offset, is missed at 5.22 mV, while the specification's random_offset
+row holds with a largest sample of 13.8 mV. The low-threshold latch that the lone 2 us notch needs raised
+the sigma from 4.25 mV, and larger standard-threshold latches met the budget but slowed the comparator too
+much for the pattern at the cold corners (the design notes, Random offset of the folded comparator and
+Lone 2 us notch at the low end of the coil range). Both rows stay open in signoff/pending, as do the
+load modulator's rows (uplink_tt, uplink, clock_start, logic_bench, logic_reset, flow_slack and
+flow_violations), because the load modulator is not built yet.
 
 Normal operation
 ----------------
 
 After the carrier comes on, env rises within a few microseconds and the average follows at its upward
 rate of 0.5 to 0.9 mV/us. Bits are recovered once the average has come within the falling trip of the
-envelope, 0.2 to 1 ms after the carrier comes on (model figures below). A notch pulls env down by the bleed
+envelope, 0.14 to 0.83 ms after the carrier comes on (model figures below). A notch pulls env down by the bleed
 until it crosses the falling trip, and dout rises after the comparator's delay. When the carrier returns,
 env recharges within about a microsecond, and dout falls once env has risen past the rising trip and
 the comparator's release delay has passed. The pulse is therefore longer than the notch at full depth,
-where env falls far, and close to it at 30% depth. The shortest notch is the hardest case. In the
-pattern at 0.5 V peak and 30% depth, the 2 us notch that follows the 10 us notch gives a pulse of 0.72 us
-at ss_cold and 1.33 us at fs_cold, against 1.69 to 1.96 us at the other corners (CI run of 4b6757f), because env falls at the
-bleed's rate and barely passes the falling trip before the carrier returns.
+where env falls far, and a little shorter than it at 30% depth. The shortest notch is the hardest case,
+because env falls at the bleed's rate and must pass the falling trip and give the comparator time to
+decide before the carrier returns. Its figures are in the section Short notch below.
 
 .. image:: pattern_tt.png
 
@@ -142,6 +145,18 @@ Idle envelope against the rf peak. The lines are the model's level, found from t
 measured at each corner, and the dots are the transistors' level at the end of the notch bench's
 pre-run. The pre-run stops before env has fully settled, which accounts for most of the few millivolts
 between the two.
+
+Short notch
+-----------
+
+A lone 2 us notch after 20 us of carrier, the shortest notch of the specification's range with no
+longer notch before it, gives exactly one pulse at every corner, coil level and depth (row short_notch).
+Each cell below gives the pulse width in microseconds from the transistors, with the five blocks
+extracted (row short_notch_width, at most 1.0 us from the notch's width), then from the model, whose
+bench runs at 0.5 and 0.7 V peak only. The tightest case is ss_cold at 0.5 V peak and 30% depth, where
+the envelope idles at about 156 mV and falls at the bleed's slowest rate.
+
+.. include:: short_notch.rst
 
 Test mode
 ---------
@@ -162,7 +177,7 @@ The procedure for each forced average is as follows:
    garbled is refused with an error.
 
 The limits are 40 to 100 mV for trip_fall_mv and 15 to 45 mV for hyst_mv. At 1 mV/us the comparator's
-delay moves each trip about 3.5 mV past its static level (the model's figure at tt), and the trip figures
+delay moves each trip about 2.5 mV past its static level (the model's figure at tt), and the trip figures
 of this datasheet include that lag.
 
 .. image:: trips.png
@@ -221,7 +236,7 @@ counts bit errors while the rf peak moves by 50 mV and back at 80% of that limit
 A coupling that falls faster than drift_limit_v_per_ms (0.03 to 0.06 V/ms of rf peak) leaves the average
 above env by more than the falling trip, and dout then goes high with no notch sent until the average
 catches up. A rising coupling is slewed eight times faster, but for small errors the average lags
-a rising env by its time constant times env's rate. In the CI run of 4b6757f every corner and coil level
+a rising env by its time constant times env's rate. In the CI run of 6c03199 every corner and coil level
 recovered every bit of its drift record. In the earlier CI run of 00d3afb, with only the comparator
 drawn, ss_cold at 0.5 V peak and 30% depth missed 15 of 237 notches on the rising leg, where that lag
 reached about 25 mV against an envelope of only 157 mV. A rising coupling near the drift limit therefore
@@ -258,9 +273,9 @@ netlist. The figures are those of the CI run named under Characteristics.
      - 492
      - average_dc
    * - comparator
-     - 66.4 x 44.6
-     - 59
-     - 396
+     - 72.8 x 52.6
+     - 61
+     - 447
      - comparator_skew
    * - beta_reference
      - 95.2 x 35.7

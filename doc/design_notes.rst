@@ -180,7 +180,9 @@ units gave 3.69 mV on the schematic, but its larger latch is slower (the same un
 falling delay of 0.94 us against 0.85 us at tt on the schematic), it draws 0.16 uW more (1.15 against
 0.99 uW at tt), and was not drawn in this round. The drawn comparator keeps the 0.42 by 2 um units, and
 the row offset_sigma is listed as open with its figure. The specification's row, every sample within 20
-mV of nominal, holds with a largest sample near 8 mV.
+mV of nominal, holds with a largest sample near 8 mV. The latch was later rebuilt from pfet_01v8_lvt units
+for the lone 2 us notch, which raised the sigma to 5.22 mV and the largest sample to 13.8 mV (see Lone
+2 us notch at the low end of the coil range).
 
 Sinks weaker than the tail
 --------------------------

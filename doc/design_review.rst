@@ -189,8 +189,8 @@ covers it.
      - serious
      - The latch is built from pfet_01v8_lvt units of 0.42 by 3 um, three diode and four cross-coupled a
        side, which swing half as far, with nine tail units and sinks of nine and ten units. The comparator
-       switches in 0.59 to 1.16 us at 20 mV of overdrive, and the rising trip stays 54 to 60 mV below the
-       average at ff_hot, so the deep 3 us notch is still released in time.
+       switches in 0.59 to 1.16 us at 20 mV of overdrive, and the rising trip stays about 50 mV below the
+       average at ff_hot, so the deep 3 us notch is still released within 3.51 us.
      - rows short_notch and short_notch_width (notch bench with width = 2, 30% and 100% depth, 0.5, 0.6
        and 0.7 V peak, five corners, extracted); runs/short_notch/
    * - E2

@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 6c03199.
 
 .. list-table::
    :header-rows: 1
@@ -18,261 +18,261 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 4b6757f.
      - drift_bits
    * - tt
      - 0.5 V, 30%
-     - 0.0161
-     - 2.86
-     - 2.844
-     - 0.7382
+     - 0.0089
+     - 2.78
+     - 2.789
+     - 0.6558
      - 0
      - 2048
-     - 50.9
-     - 576
-     - 0.0318
+     - 52.6
+     - 448
+     - 0.0317
      - 0
      - 248
    * - tt
      - 0.5 V, 100%
-     - 0.0207
-     - 3.32
-     - 3.341
-     - 0.7382
+     - 0.0101
+     - 3.15
+     - 3.16
+     - 0.6558
      - 0
      - 2048
-     - 51.2
-     - 240
-     - 0.0318
+     - 53
+     - 192
+     - 0.0317
      - 0
      - 248
    * - tt
      - 0.7 V, 30%
-     - 0.0582
-     - 3.2
-     - 3.258
-     - 0.6359
+     - 0.0229
+     - 3.06
+     - 3.083
+     - 0.5829
      - 0
      - 2048
      - 59.8
-     - 832
-     - 0.035
+     - 816
+     - 0.0349
      - 0
-     - 225
+     - 226
    * - tt
      - 0.7 V, 100%
-     - 0.069
-     - 3.48
-     - 3.549
-     - 0.6359
+     - 0.025
+     - 3.32
+     - 3.345
+     - 0.5829
      - 0
      - 2048
-     - 59
-     - 688
-     - 0.035
+     - 58.9
+     - 624
+     - 0.0349
      - 0
-     - 225
+     - 226
    * - ss_cold
      - 0.5 V, 30%
-     - 0.122
-     - 2.38
-     - 2.502
-     - 0.7537
+     - 0.099
+     - 2.42
+     - 2.519
+     - 0.679
      - 0
      - 2048
-     - 51.2
-     - 816
-     - 0.0352
-     - 0
-     - 224
-   * - ss_cold
-     - 0.5 V, 100%
-     - 0.0803
-     - 2.86
-     - 2.94
-     - 0.7537
-     - 0
-     - 2048
-     - 51.7
-     - 320
-     - 0.0352
-     - 0
-     - 224
-   * - ss_cold
-     - 0.7 V, 30%
-     - 0.046
-     - 3.08
-     - 3.034
-     - 0.8557
-     - 0
-     - 2048
-     - 41.3
-     - 960
-     - 0.0318
-     - 0
-     - 248
-   * - ss_cold
-     - 0.7 V, 100%
-     - 0.0329
-     - 3.34
-     - 3.307
-     - 0.8557
-     - 0
-     - 2048
-     - 40.5
-     - 816
-     - 0.0318
-     - 0
-     - 248
-   * - ff_hot
-     - 0.5 V, 30%
-     - 0.1048
-     - 3.19
-     - 3.085
-     - 0.8041
-     - 0
-     - 2048
-     - 55.4
-     - 560
-     - 0.0637
-     - 0
-     - 125
-   * - ff_hot
-     - 0.5 V, 100%
-     - 0.0054
-     - 3.66
-     - 3.665
-     - 0.8041
-     - 0
-     - 2048
-     - 54.7
-     - 256
-     - 0.0637
-     - 0
-     - 125
-   * - ff_hot
-     - 0.7 V, 30%
-     - 0.0199
-     - 3.48
-     - 3.5
-     - 0.6955
-     - 0
-     - 2048
-     - 69.4
-     - 784
-     - 0.0543
-     - 0
-     - 146
-   * - ff_hot
-     - 0.7 V, 100%
-     - 0.0395
-     - 3.73
-     - 3.769
-     - 0.6955
-     - 0
-     - 2048
-     - 68.8
-     - 560
-     - 0.0543
-     - 0
-     - 146
-   * - fs_cold
-     - 0.5 V, 30%
-     - 0.1413
-     - 2.7
-     - 2.559
-     - 0.6719
-     - 0
-     - 2048
-     - 53.3
+     - 51.9
      - 528
-     - 0.0416
+     - 0.0352
      - 0
-     - 190
+     - 224
+   * - ss_cold
+     - 0.5 V, 100%
+     - 0.0582
+     - 2.8
+     - 2.858
+     - 0.679
+     - 0
+     - 2048
+     - 52.4
+     - 256
+     - 0.0352
+     - 0
+     - 224
+   * - ss_cold
+     - 0.7 V, 30%
+     - 0.0629
+     - 2.98
+     - 2.917
+     - 0.6968
+     - 0
+     - 2048
+     - 45.7
+     - 832
+     - 0.0318
+     - 0
+     - 248
+   * - ss_cold
+     - 0.7 V, 100%
+     - 0.0622
+     - 3.23
+     - 3.168
+     - 0.6968
+     - 0
+     - 2048
+     - 44.9
+     - 704
+     - 0.0318
+     - 0
+     - 248
+   * - ff_hot
+     - 0.5 V, 30%
+     - 0.0622
+     - 3.04
+     - 2.978
+     - 0.6617
+     - 0
+     - 2048
+     - 69.9
+     - 496
+     - 0.0619
+     - 0
+     - 128
+   * - ff_hot
+     - 0.5 V, 100%
+     - 0.0072
+     - 3.4
+     - 3.393
+     - 0.6617
+     - 0
+     - 2048
+     - 69.1
+     - 192
+     - 0.0619
+     - 0
+     - 128
+   * - ff_hot
+     - 0.7 V, 30%
+     - 0.0017
+     - 3.27
+     - 3.272
+     - 0.5954
+     - 0
+     - 2048
+     - 84
+     - 768
+     - 0.0528
+     - 0
+     - 150
+   * - ff_hot
+     - 0.7 V, 100%
+     - 0.0011
+     - 3.51
+     - 3.509
+     - 0.5954
+     - 0
+     - 2048
+     - 83.3
+     - 496
+     - 0.0528
+     - 0
+     - 150
+   * - fs_cold
+     - 0.5 V, 30%
+     - 0.0719
+     - 2.66
+     - 2.588
+     - 0.5992
+     - 0
+     - 2048
+     - 56.3
+     - 320
+     - 0.0408
+     - 0
+     - 194
    * - fs_cold
      - 0.5 V, 100%
-     - 0.084
-     - 3.03
-     - 2.946
-     - 0.6719
+     - 0.0519
+     - 2.91
+     - 2.858
+     - 0.5992
      - 0
      - 2048
-     - 56.7
-     - 272
-     - 0.0416
+     - 60.1
+     - 192
+     - 0.0408
      - 0
-     - 190
+     - 194
    * - fs_cold
      - 0.7 V, 30%
-     - 0.0001
-     - 3.17
-     - 3.17
-     - 0.7278
+     - 0.0168
+     - 2.97
+     - 2.953
+     - 0.624
      - 0
      - 2048
-     - 49.1
-     - 704
-     - 0.0303
+     - 53.9
+     - 656
+     - 0.0297
      - 0
-     - 260
+     - 265
    * - fs_cold
      - 0.7 V, 100%
-     - 0.0161
-     - 3.43
-     - 3.446
-     - 0.7278
+     - 0.0027
+     - 3.2
+     - 3.197
+     - 0.624
      - 0
      - 2048
-     - 48.2
-     - 576
-     - 0.0303
+     - 52.8
+     - 496
+     - 0.0297
      - 0
-     - 260
+     - 265
    * - fs_hot
      - 0.5 V, 30%
-     - 0.1726
-     - 2.69
-     - 2.517
-     - 0.7572
+     - 0.0735
+     - 2.67
+     - 2.596
+     - 0.6222
      - 0
      - 2048
-     - 54.3
-     - 656
-     - 0.0447
+     - 73.5
+     - 448
+     - 0.0415
      - 0
-     - 177
+     - 190
    * - fs_hot
      - 0.5 V, 100%
-     - 0.0618
-     - 3.22
-     - 3.158
-     - 0.7572
+     - 0.0353
+     - 3.03
+     - 2.995
+     - 0.6222
      - 0
      - 2048
-     - 55.1
-     - 192
-     - 0.0447
+     - 74.4
+     - 144
+     - 0.0415
      - 0
-     - 177
+     - 190
    * - fs_hot
      - 0.7 V, 30%
-     - 0.0137
-     - 3.01
-     - 3.024
-     - 0.6061
+     - 0.0012
+     - 2.87
+     - 2.869
+     - 0.5096
      - 0
      - 2048
-     - 74
-     - 832
-     - 0.0393
+     - 97
+     - 784
+     - 0.0366
      - 0
-     - 201
+     - 215
    * - fs_hot
      - 0.7 V, 100%
-     - 0.0116
-     - 3.34
-     - 3.352
-     - 0.6061
+     - 0.0046
+     - 3.14
+     - 3.135
+     - 0.5096
      - 0
      - 2048
-     - 72.6
-     - 640
-     - 0.0393
+     - 95.4
+     - 560
+     - 0.0366
      - 0
-     - 201
+     - 215

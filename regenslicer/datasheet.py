@@ -55,6 +55,8 @@ def number(value):
 
 
 def limit(row):
+    if "min" in row and "max" in row and row["min"] == row["max"]:
+        return f"exactly {number(row['min'])}"
     if "min" in row and "max" in row:
         return f"{number(row['min'])} to {number(row['max'])}"
     return f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
@@ -102,8 +104,9 @@ def characteristics(root, run):
     netlist = extracted(root)
     rows = []
     for row in specification(root):
+        cells = by_corner(row, table)
         rows.append((row["name"] + (" (stretch)" if row.get("stretch") else ""), limit(row), row.get("unit", ""),
-                     by_corner(row, table), source(row, netlist), status.get(row.get("about", ""), "not run")))
+                     cells, source(row, netlist) if any(cells) else "none", status.get(row.get("about", ""), "not run")))
     return rows
 
 
@@ -161,16 +164,26 @@ def model_table(runs):
 SHORT_CASES = [(amp, depth) for amp in (0.5, 0.6, 0.7) for depth in (0.3, 1.0)]
 
 
+def conditions(where):
+    """(corner, {parameter: value}) of a table entry's place, such as 'tt amp=0.5 depth=0.3 width=2'."""
+    corner, *words = where.split()
+    try:
+        return corner.rstrip(","), {key: float(value) for key, value in (word.split("=") for word in words)}
+    except ValueError:
+        raise RecordError(f"unreadable place of a figure: {where!r}") from None
+
+
 def short_notch_table(table, runs):
     """Pulse width of the lone 2 us notch: the transistors' from the short_notch_width row, and the model's."""
     rows = []
     for corner in CORNERS:
         cells = [corner]
         for amp, depth in SHORT_CASES:
-            where = f"{corner} amp={amp} depth={depth} width=2.0"
-            found = [entry["value"] for entry in table if entry["row"] == "short_notch_width" and entry["where"] == where]
+            wanted = {"amp": amp, "depth": depth, "width": 2.0}
+            found = [entry["value"] for entry in table
+                     if entry["row"] == "short_notch_width" and conditions(entry["where"]) == (corner, wanted)]
             if len(found) != 1 or not found[0]:
-                raise RecordError(f"the run holds no short_notch_width figure at {where}")
+                raise RecordError(f"the run holds no short_notch_width figure at {corner} amp={amp} depth={depth} width=2")
             printed = runs.get((corner, amp, depth), (None, {}))[1]
             modelled = number(printed["model_short_width_us"]) if "model_short_width_us" in printed else "not run"
             cells.append(f"{number(found[0])} / {modelled}")

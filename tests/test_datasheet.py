@@ -39,7 +39,7 @@ def short_table(skip=None):
     for corner in datasheet.CORNERS:
         for amp, depth in datasheet.SHORT_CASES:
             if (corner, amp, depth) != skip:
-                table.append({"row": "short_notch_width", "where": f"{corner} amp={amp} depth={depth} width=2.0",
+                table.append({"row": "short_notch_width", "where": f"{corner} amp={amp} depth={depth} width=2",
                               "value": f"{1 + amp + depth:.2f}"})
     table.append({"row": "pulse_width", "where": "tt amp=0.5 depth=0.3", "value": "2.9"})
     return table
@@ -56,3 +56,18 @@ def test_short_notch_cells_pair_transistors_with_the_model():
 def test_short_notch_table_refuses_a_missing_figure():
     with pytest.raises(RecordError, match="ss_cold amp=0.6 depth=1.0"):
         datasheet.short_notch_table(short_table(skip=("ss_cold", 0.6, 1.0)), {})
+
+
+def test_places_of_figures_read_as_numbers():
+    assert datasheet.conditions("ss_cold amp=0.5 depth=1.0 width=2") == ("ss_cold", {"amp": 0.5, "depth": 1.0, "width": 2.0})
+    assert datasheet.conditions("tt") == ("tt", {})
+    with pytest.raises(RecordError, match="unreadable"):
+        datasheet.conditions("tt amp=x")
+
+
+def test_limits_read_as_words():
+    assert datasheet.limit({"min": 1, "max": 1}) == "exactly 1"
+    assert datasheet.limit({"min": 1.0, "max": 3.0}) == "1 to 3"
+    assert datasheet.limit({"max": 0.3}) == "at most 0.3"
+    assert datasheet.limit({"min": 60}) == "at least 60"
+

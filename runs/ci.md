@@ -1,5 +1,29 @@
 # CI wall time
 
+The whole of CI on commit 6c03199 in a clean clone with an empty HOME and a copy of shared/ beside it,
+on this machine's 8 cores, on 2026-12-24, with no other simulation running:
+
+    git clone <repository> /tmp/ciroot/main && cd /tmp/ciroot/main && HOME=$(mktemp -d) CI=true bash .ci/run
+
+| Step | Wall time |
+|---|---|
+| .ci/run, whole (pip install, tool checks, make check, pending list) | 1351 s |
+| spec check of signoff/regenslicer.toml, model bench included | 1022 s |
+| faults check of signoff/regenslicer.toml (two circuit faults, built with make layout) | 235 s |
+
+It exited 0. pytest passed 72 tests. The configurations of the five drawn blocks (averaging_filter,
+beta_reference, comparator, envelope_detector, test_mux) each ended SIGNOFF PASS, with DRC, LVS,
+extraction and their own rows at the five corners, and the layout faults of the comparator and of the
+envelope detector caught. `signoff run signoff/regenslicer.toml` ended SIGNOFF OPEN, with the lock check
+passed, 24 of 33 spec items passed, both circuit faults caught, and nine spec rows open, each in
+signoff/pending: envelope_level (out of reach), offset_sigma, and the load modulator's seven rows, whose
+benches do not exist yet. Every transistor row simulated the five blocks extracted. The new rows
+short_notch and short_notch_width added 30 notch runs, and the spec check took 1022 s against 578 s on
+4b6757f. The README's results table and the datasheet's tables were written from this run's folder by
+`make datasheet`.
+
+## Earlier runs
+
 The whole of CI on commit 4b6757f in a clean clone with an empty HOME and a copy of shared/ beside it,
 on this machine's 8 cores, on 2026-12-24, with `make crossings` (two simulations at a time) running
 beside it for its first minutes:
@@ -36,8 +60,6 @@ Two earlier runs the same way failed and were mended before 4b6757f. On 55a3d5c 
 ss_cold because its pseudo-resistor sweep had not converged (799 s, exit 2). On 5e10ea4 the sweep on the
 pair alone still failed at ss_cold, 0.5 V peak and 30% depth, and the bench stopped on its own check,
 which the spec check reported as an error; that run was stopped before its faults check ended. The design notes give the causes and fixes.
-
-## Earlier runs
 
 The whole of CI on commit 00d3afb in a clean clone with an empty HOME and a copy of shared/ beside it,
 on this machine's 8 cores, on 2026-12-24, with no other simulation running:
