@@ -236,7 +236,7 @@ counts bit errors while the rf peak moves by 50 mV and back at 80% of that limit
 A coupling that falls faster than drift_limit_v_per_ms (0.03 to 0.06 V/ms of rf peak) leaves the average
 above env by more than the falling trip, and dout then goes high with no notch sent until the average
 catches up. A rising coupling is slewed eight times faster, but for small errors the average lags
-a rising env by its time constant times env's rate. In the CI run of 6c03199 every corner and coil level
+a rising env by its time constant times env's rate. In the CI run of 752e8d5 every corner and coil level
 recovered every bit of its drift record. In the earlier CI run of 00d3afb, with only the comparator
 drawn, ss_cold at 0.5 V peak and 30% depth missed 15 of 237 notches on the rising leg, where that lag
 reached about 25 mV against an envelope of only 157 mV. A rising coupling near the drift limit therefore

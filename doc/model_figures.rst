@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit 6c03199.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
 
 .. list-table::
    :header-rows: 1

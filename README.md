@@ -41,7 +41,7 @@ and ramp the comparator input.
 
 ## Results
 
-The table below comes from the CI run of `.ci/run` on commit 6c03199 in a clean clone with an empty HOME, on
+The table below comes from the CI run of `.ci/run` on commit 752e8d5 in a clean clone with an empty HOME, on
 2026-12-24 (runs/ci.md). In every transistor row the five blocks are simulated from their extracted
 layouts (capacitance only), and the wires between the blocks are the estimated loads of the macro's
 netlist, because the top level is not drawn yet. signoff labels a status "on the schematic" where the
@@ -54,7 +54,7 @@ levels, depths or forced averages, a cell gives the least and the greatest figur
 the model's figures, is in the datasheet (doc/datasheet.rst).
 
 <!-- results table: written by python3 -m regenslicer.datasheet -->
-Written by python3 -m regenslicer.datasheet from the CI run of commit 6c03199.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -149,12 +149,12 @@ bash .ci/run
 
 `make pattern` installs the Python packages, builds the drawn blocks from their Magic scripts, runs the
 8-bit pattern at tt, 0.5 V peak and 30% depth, prints the sent and the recovered bits, and writes
-build/pattern_tt.png. It takes about two minutes.
+build/pattern_tt.png. It took 2 min 40 s on a fresh clone with an empty HOME.
 
 `bash .ci/run` installs the Python packages, checks that the tools are on PATH and runs `make check`,
 which is the test command: pytest on the product code, the drawn blocks built from their Magic scripts,
 then `signoff run` on every configuration in signoff/, each run whatever another one gives. It takes
-about 23 minutes on 8 cores. The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed
+20 to 23 minutes on 8 cores (runs/ci.md). The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `.ci/run` prints
 at its end.
 

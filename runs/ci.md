@@ -1,5 +1,25 @@
 # CI wall time
 
+The whole of CI on commit 752e8d5 in a clean clone with an empty HOME and a copy of shared/ beside it,
+on this machine's 8 cores, on 2026-12-24, with no other simulation running:
+
+    git clone <repository> /tmp/ciroot2/main && cd /tmp/ciroot2/main && HOME=$(mktemp -d) CI=true bash .ci/run
+
+| Step | Wall time |
+|---|---|
+| .ci/run, whole (pip install, tool checks, make check, pending list) | 1218 s |
+| spec check of signoff/regenslicer.toml, model bench included | 895 s |
+| faults check of signoff/regenslicer.toml (two circuit faults, built with make layout) | 217 s |
+
+It exited 0. pytest passed 74 tests. The configurations of the five drawn blocks each ended SIGNOFF
+PASS. `signoff run signoff/regenslicer.toml` ended SIGNOFF OPEN, with the lock check passed, 24 of 33
+spec items passed, both circuit faults caught, and the same nine spec rows open as on 6c03199, each in
+signoff/pending. The commit changed documents only, and `make datasheet` from this run's folder wrote
+the same figures as the run of 6c03199 into the README's results table and the datasheet's tables; only
+the run's name changed.
+
+## Earlier runs
+
 The whole of CI on commit 6c03199 in a clean clone with an empty HOME and a copy of shared/ beside it,
 on this machine's 8 cores, on 2026-12-24, with no other simulation running:
 
@@ -21,8 +41,6 @@ benches do not exist yet. Every transistor row simulated the five blocks extract
 short_notch and short_notch_width added 30 notch runs, and the spec check took 1022 s against 578 s on
 4b6757f. The README's results table and the datasheet's tables were written from this run's folder by
 `make datasheet`.
-
-## Earlier runs
 
 The whole of CI on commit 4b6757f in a clean clone with an empty HOME and a copy of shared/ beside it,
 on this machine's 8 cores, on 2026-12-24, with `make crossings` (two simulations at a time) running
