@@ -6,10 +6,11 @@ CORNER ?= tt
 AT ?=
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+BLOCKS := $(filter-out draw regenslicer,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+DRAWN := $(BLOCKS) regenslicer
 JOBS ?= 2
 
-.PHONY: all pattern requirements check test layout layout-png signoff sim cases long-average crossings datasheet clean
+.PHONY: all pattern requirements check test layout layout-png signoff sim cases long-average powerup crossings datasheet clean
 
 all: pattern
 
@@ -64,6 +65,14 @@ cases:
 # the preset of avg against 4 ms of carrier at fs_cold, 30 to 40 minutes on one core
 long-average: layout
 	signoff sim signoff/regenslicer.toml long_average --corner fs_cold --at amp=0.5 -j 1 --out build/long_average
+
+# power-up with a 3 us notch every 100 us on the transistors and in the model at tt and ss_cold,
+# about 12 minutes a corner on one core each
+powerup: layout
+	signoff sim signoff/regenslicer.toml powerup --corner tt,ss_cold --at amp=0.5 --at depth=0.3 -j 2 --out build/powerup
+	signoff sim signoff/regenslicer.toml model --corner tt,ss_cold --at amp=0.5 --at depth=0.3 -j 2 --out build/powerup_model
+	$(PYTHON) -m regenslicer.powerup model build/powerup_model/spec/model/tt_amp_0.5_depth_0.3/parameters.json
+	$(PYTHON) -m regenslicer.powerup model build/powerup_model/spec/model/ss_cold_amp_0.5_depth_0.3/parameters.json
 
 # shortest bench of each block at the crossings outside the lock, in a scratch clone
 # JOBS=1 while another simulation is running, so that no more than two run at once

@@ -35,9 +35,17 @@ op
 let avg_default_gmin_mv = v(xdut.avg)*1000
 print avg_default_gmin_mv
 
-* klu as in the pattern bench, for convergence at this gmin
+* klu as in the pattern bench, for convergence at this gmin, and the default solver where klu fails
 option gmin=1e-15 klu
 op
+let avg_error_mv = 1e9
+if length(v(xdut.avg)) = 1
+  let avg_error_mv = abs(v(xdut.avg) - v(xdut.env))*1000
+end
+if avg_error_mv > 50
+  option sparse
+  op
+end
 if length(v(xdut.avg)) <> 1
   echo Error: the operating point for the preset of avg did not run
   quit

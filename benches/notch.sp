@@ -37,8 +37,17 @@ alter vpreset = $&env_pre
 alter rpreset = 1
 * the op uses klu, because with the default solver it fails to converge at this gmin on some corners,
 * and ngspice's transient fallback then leaves avg hundreds of millivolts from its dc value
+* where klu fails instead, the default solver is tried once before the preset is refused
 option gmin=1e-15 klu
 op
+let avg_error_mv = 1e9
+if length(v(xdut.avg)) = 1
+  let avg_error_mv = abs(v(xdut.avg) - v(xdut.env))*1000
+end
+if avg_error_mv > 50
+  option sparse
+  op
+end
 if length(v(xdut.avg)) <> 1
   echo Error: the operating point for the preset of avg did not run
   quit

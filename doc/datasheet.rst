@@ -35,33 +35,43 @@ every block, and a transmission-gate multiplexer gives a tester access to the co
 Pins
 ----
 
+The macro is 183.7 by 139.7 um (25,665 um2). Positions are in um from its lower left corner.
+
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Direction
      - Function
+     - Position
    * - rf
      - input
      - coil node, 0.5 to 0.7 V peak at 13.56 MHz, referred to vss
+     - west edge, metal 3, the coupling plate's edge from y = 91.3 to 139.7
    * - dout
      - output
      - data, high while a notch is detected, drives one sky130_fd_sc_hd flip-flop input
+     - east edge, metal 2, y = 20.0
    * - test
      - input
      - static test select, high for test mode, 1.8 V logic
+     - south edge, metal 3, x = 13.6
    * - tin
      - input
      - tester's DC ramp, routed to the comparator's envelope input in test mode
+     - south edge, metal 3, x = 10.72
    * - tavg
      - inout
      - average node, forced by the tester in test mode
+     - south edge, metal 3, x = 2.08
    * - vdd
      - supply
      - 1.62 to 1.98 V
+     - west edge, metal 2, y = 80.9
    * - vss
      - supply
      - ground and substrate
+     - south edge, metal 4 strap across the whole width, y = 0 to 1.2
 
 Operating conditions
 --------------------
@@ -100,17 +110,20 @@ section, slow nfet and fast pfet, at 1.62 V, 0 and 70 C). Where a row runs at se
 depths or forced averages, the cell gives the least and the greatest figure. Rows of 30 mismatch samples
 run at tt only.
 
-In every transistor row the five blocks are simulated from their extracted layouts (capacitance only),
-and the wires between the blocks are estimated loads, because the top level is not drawn yet. signoff
+Every transistor row whose bench instantiates the macro (pattern, notch, ramp, offset, idle, startup,
+rf_input and the model's notch) is simulated on the flat extraction of the whole drawn macro
+(capacitance only), with the coupling between the blocks' wires. The block benches (envelope, averager,
+follower and comparator) run the blocks' own extractions with estimated loads between them. signoff
 labels a status "on the schematic" where the bench also holds the kit's flip-flop as the output load,
 which is simulated from its SPICE netlist. Model rows come from the Python model, whose parameters are
-taken from block runs at the same corner on the same extracted blocks.
+taken from block runs at the same corner on the extracted blocks.
 
 .. include:: characteristics.rst
 
 envelope_level is recorded as out of reach with these diodes (the design notes, Envelope level of the
 MOS doubler), and envelope_floor holds the level that the slicing needs. offset_sigma, the project's
-budget for the falling trip's random offset, is missed at 5.22 mV, while the specification's random_offset
+budget for the falling trip's random offset, is missed at 4.64 mV on the whole macro (5.22 mV with the
+blocks extracted alone), while the specification's random_offset
 row holds with a largest sample of 13.8 mV. The low-threshold latch that the lone 2 us notch needs raised
 the sigma from 4.25 mV, and larger standard-threshold latches met the budget but slowed the comparator too
 much for the pattern at the cold corners (the design notes, Random offset of the folded comparator and
@@ -121,9 +134,11 @@ flow_violations), because the load modulator is not built yet.
 Normal operation
 ----------------
 
-After the carrier comes on, env rises within a few microseconds and the average follows at its upward
-rate of 0.5 to 0.9 mV/us. Bits are recovered once the average has come within the falling trip of the
-envelope, 0.14 to 0.83 ms after the carrier comes on (model figures below). A notch pulls env down by the bleed
+After the carrier comes on, env rises within a few microseconds and the average follows, at up to
+0.5 to 0.9 mV/us on a 0.2 V step but at only 0.1 to 0.4 mV/us over the low levels of power-up at 0.5 V
+peak and ss_cold. Bits are recovered once the average has come within the falling trip of the
+envelope, 0.14 to 0.83 ms after the carrier comes on (model figures below, and runs/powerup.md on the
+transistors). A notch pulls env down by the bleed
 until it crosses the falling trip, and dout rises after the comparator's delay. When the carrier returns,
 env recharges within about a microsecond, and dout falls once env has risen past the rising trip and
 the comparator's release delay has passed. The pulse is therefore longer than the notch at full depth,
@@ -151,7 +166,7 @@ Short notch
 
 A lone 2 us notch after 20 us of carrier, the shortest notch of the specification's range with no
 longer notch before it, gives exactly one pulse at every corner, coil level and depth (row short_notch).
-Each cell below gives the pulse width in microseconds from the transistors, with the five blocks
+Each cell below gives the pulse width in microseconds from the transistors, with the whole macro
 extracted (row short_notch_width, at most 1.0 us from the notch's width), then from the model, whose
 bench runs at 0.5 and 0.7 V peak only. The tightest case is ss_cold at 0.5 V peak and 30% depth, where
 the envelope idles at about 156 mV and falls at the bleed's slowest rate.
@@ -227,7 +242,10 @@ The model's figures at every corner are below. All are model figures. ber counts
 decided, which is 64 random bits of 3 us notches under 32 seeded noise sequences, and ber_margin_sigma is
 the smallest decision margin of a notch over the noise estimate. acquisition_us is the start of the first
 bit after which every bit of a repeated 1011 0011 frame is recovered, with the carrier, env and the
-average starting at zero. drift_limit_v_per_ms is the fastest fall of the rf peak that the average
+average starting at zero. A power-up run on the transistors, with a 3 us notch every 100 us,
+recovered its first notch at the same notch as the model on the same stimulus at tt and ss_cold
+(runs/powerup.md), and the model's average rises up to 38% faster than the transistors' at the low
+levels of power-up at ss_cold, so acquisition_us can read up to about 50 us early. drift_limit_v_per_ms is the fastest fall of the rf peak that the average
 follows with the falling trip still 20 mV below env, which the follower's sink current sets. drift_errors
 counts bit errors while the rf peak moves by 50 mV and back at 80% of that limit.
 
@@ -244,6 +262,27 @@ has little margin at that corner. This is a model figure and no transistor run c
 
 Layout
 ------
+
+The top level (layout/regenslicer.tcl) places the five drawn blocks in two rows and wires them with
+straight paths of its own. The envelope detector and the reference form the north row, with the
+detector's coupling plate on the west edge as the rf pin. The test multiplexer, the averaging filter and
+the comparator form the south row. Between the rows a channel carries env, env_sel, avg and pbias on metal
+3 above a vdd line on metal 2, with a vss line on metal 3 along its north side under the coupling plate.
+pbias runs on the channel's lowest track, more than 10 um from rf, and nbias crosses straight from the
+detector to the reference in the gap between them. env_sel and pbias reach the comparator's inner nets
+through via stacks from metal 4 over its input stage, where no MIM lies. dout leaves the comparator's south
+side and runs below it to the east edge, away from every bias and signal net, and the test pins run
+straight down to the south edge, which carries the vss strap on metal 4.
+
+.. image:: regenslicer_layout.png
+
+The whole macro has no DRC error in Magic's rules or in the kit's KLayout deck, and LVS matches its 181
+devices and 7 ports. Its extraction holds 1,521 fF of wiring capacitance, about 90 fF more than the five
+blocks alone. Every transistor row of the macro's configuration simulates that flat extraction. The top
+level's own configuration (signoff/top_level.toml) judges DRC, LVS and extraction of the whole macro,
+its area and the carrier's ripple on pbias and nbias at 0.7 V peak, which stays under 0.1 mV against
+5 mV at every corner. A pbias spur drawn 40 um along the coupling plate in place of the shield, which
+passes DRC and LVS, raises that ripple to about 8 mV and is caught at every corner.
 
 Each block is drawn by its own Magic script from the kit's device generators and judged alone in its own
 configuration, with no DRC error, an LVS match and its own row at the five corners on its extracted
@@ -286,7 +325,6 @@ netlist. The figures are those of the CI run named under Characteristics.
 The averager's two well diodes are not in the layout that LVS compares, because Magic extracts no well
 diode. The benches that judge leakage (averager, pattern, notch, long average and the model's averager
 runs) add the same kit diodes, sized from the drawn wells (5.8 um2 and 9.8 um of perimeter each), on
-env_sel and avg. The top level is not drawn yet, so the wires between the blocks are the estimated loads
-of the macro's netlist.
+env_sel and avg.
 
 .. image:: comparator_layout.png

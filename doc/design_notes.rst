@@ -497,3 +497,23 @@ the current ratio that sets the hysteresis is reached. Longer units need more ga
 current, which narrowed the spread from a factor of three to a factor of two. l = 3 um was kept, as
 l = 4 um slowed the release at ff_hot by about 0.1 us.
 
+
+Top level: shield under the coupling plate
+------------------------------------------
+
+The vss line that shields the channel's wires from C1's bottom plate (rf) was first drawn 0.3 um below
+the plate's south edge, the plain metal 3 spacing. Magic found three errors: a plate wider than 3 um
+needs 0.4 um to other metal 3 (met3.3d), and metal 3 of another net must keep 1.34 um from the MIM layer
+(capm.11), whose edge lies only 0.2 um inside the plate's. The shield now runs 1.375 um below the plate,
+with its top edge 1.575 um from the MIM layer, and the channel's tracks below it keep their places, so
+pbias on the lowest track is still more than 10 um from rf.
+
+KLU operating point failing under a fault
+-----------------------------------------
+
+With the whole macro extracted, the planted fault of a one-unit bleed left the notch bench without a
+figure at fs_cold, 0.5 V peak and 30% depth. The preset's operating point with KLU failed every stepping
+method, and the transient fallback left avg at 483 mV over an env of 174 mV, so the bench refused the
+preset and the fault counted as not caught. The default solver converged on the same deck to an avg
+2.9 mV above env. The benches now run the operating point with KLU and, where avg lands more than 50 mV
+from env, once more with the default solver, and the preset is still refused if both fail.

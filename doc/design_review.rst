@@ -92,9 +92,14 @@ covers it.
      - The extracted rows are judged on the leaf blocks only, so a coupling of 15 fF between dout and
        env_sel in the top-level routing (about 25 mV on env_sel at each dout edge) would go unseen.
      - serious
-     - The top level's own analog configuration runs the pattern, notch and ramp rows at every corner on
-       the netlist extracted from the whole macro, coupling capacitance included.
-     - not built yet: only the comparator is drawn; listed in signoff/pending
+     - The top level is drawn (layout/regenslicer.tcl) with no aggressor beside or across a victim, and
+       the macro's cell in the sign-off has its layout, so every deck that instantiates regenslicer
+       simulates the flat extraction of the whole macro, the coupling between the blocks' wires
+       included. The top level's own analog configuration judges its DRC, LVS and extraction and the
+       carrier's ripple on the bias nets.
+     - every transistor row of the macro's configuration at the five corners on the whole macro
+       extracted; pbias_ripple and nbias_ripple in signoff/top_level.toml, with the planted layout fault
+       tests/faults/pbias_beside_rf.patch
    * - C1
      - At fs, 1.62 V, 0 C the 8-bit pattern at 0.5 V peak and 30% depth lost all five notches and the
        3 us notch gave no pulse. The envelope idled at 89 mV and the falling trip at a 0.1 V average lay
@@ -177,10 +182,10 @@ covers it.
        notch on the transistors would run on a macro with no wiring between the blocks while the binding
        rows see the drawn routes.
      - serious
-     - The model bench lists the top level in its cell once it is drawn, so its notch runs on the extracted
-       macro. Until then the wire-load estimates between the blocks stay in the macro's netlist, and the
-       model's notch and the binding rows use the same netlist.
-     - model_agreement at the five corners; the top level is not drawn yet (signoff/pending)
+     - The model bench lists the top level in its cell, so its notch on the transistors runs on the flat
+       extraction of the whole macro, the netlist that the binding rows use, and its block runs on the
+       blocks' own extractions.
+     - model_agreement at the five corners, whole macro extracted; the power-up run in runs/powerup.md
    * - E1
      - A lone 2 us notch at 30% depth after 20 us of carrier gave no pulse at ss_cold and 0.5 V peak and
        0.77 us at fs_cold, with the five blocks extracted. The envelope's drop in the notch barely passed

@@ -39,9 +39,14 @@ RUNS = [
     ("comparator", ["vavg=0.4"], [("comparator", figure) for figure in
                                   ("delay_fall_us", "delay_rise_us", "delay_skew_us", "inp_headroom_mv")]),
     ("startup", [], [("beta reference", "settle_us"), ("beta reference", "iref_na")]),
+    ("pattern", ["amp=0.5", "depth=0.3"], [("whole macro", figure) for figure in
+                                           ("notches", "missed", "extra", "bit_errors", "rf_peak_mv")]),
+    ("notch", ["amp=0.7", "depth=1.0"], [("whole macro", figure) for figure in
+                                         ("notch_pulses", "pulse_count", "width_us", "rf_peak_mv")]),
 ]
 
-BLOCK_ORDER = ["envelope detector", "averaging filter", "comparator", "beta reference", "test multiplexer"]
+BLOCK_ORDER = ["envelope detector", "averaging filter", "comparator", "beta reference", "test multiplexer",
+               "whole macro"]
 
 
 def locked_rows(clone):
@@ -138,7 +143,9 @@ def write_record(path, commit, results, total, netlists, drawn):
         " netlist.",
         "",
         "The ramp bench reaches the comparator through the test multiplexer (tin to env_sel, tavg to avg), so its trip"
-        " levels in volts stand for the multiplexer. A figure that a bench could not produce reads FAILED, with the reason.",
+        " levels in volts stand for the multiplexer. The pattern and notch benches instantiate the whole macro, so where"
+        " regenslicer has a layout in the configuration they simulate its flat extraction with the wiring between the"
+        " blocks. A figure that a bench could not produce reads FAILED, with the reason.",
         "",
         "| Crossing | Process | Transistors | vdd (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|---|",

@@ -49,12 +49,33 @@ def top_level():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
+def extracted_top(setting):
+    """True where signoff's netlist holds the whole macro, extracted flat.
+
+    A missing netlist is left to the simulation, which then fails on its include.
+    """
+    path = Path(setting.netlist)
+    if not path.is_file():
+        return False
+    text = path.read_text().lower()
+    return re.search(r"^\.subckt\s+regenslicer\s", text, re.MULTILINE) is not None
+
+
+def flat_names(body):
+    """Inner nets of the flat macro, as in xdut.xenv_pump for xdut.xenv.pump."""
+    return re.sub(r"\bxdut\.((?:\w+\.)+\w+)", lambda match: "xdut." + match.group(1).replace(".", "_"), body)
+
+
 def simulate(setting, name, body, kit=True):
     """Runs one deck in the run folder and returns its printed figures."""
     deck = setting.folder / f"{name}.sp"
     parts = [f"{name} run"]
     if kit:
-        parts += [f".include {setting.header}", f".include {setting.netlist}", top_level()]
+        parts += [f".include {setting.header}", f".include {setting.netlist}"]
+        if extracted_top(setting):
+            body = flat_names(body)
+        else:
+            parts.append(top_level())
     parts.append(body.strip())
     parts.append(".end")
     deck.write_text("\n".join(parts) + "\n")

@@ -266,3 +266,22 @@ def test_notch_deck_keeps_every_parameter_of_the_bench(monkeypatch, tmp_path):
     assert wanted == given == {"amp", "depth", "width"}
     assert ".param amp=0.7 depth=1.0 width=3" in deck
 
+
+
+def test_flat_names_of_the_extracted_macro():
+    body = "vpump xdut.xenv.pump 0 dc 0.2\n.ic v(xdut.env)=0 v(xdut.xcmp.left)=1\nlet gain = vm(xdut.xcmp.left, xdut.xcmp.right)"
+    assert model_bench.flat_names(body) == (
+        "vpump xdut.xenv_pump 0 dc 0.2\n.ic v(xdut.env)=0 v(xdut.xcmp_left)=1\n"
+        "let gain = vm(xdut.xcmp_left, xdut.xcmp_right)")
+
+
+def test_extracted_top_is_told_by_the_netlist(tmp_path, monkeypatch):
+    class Setting:
+        pass
+
+    setting = Setting()
+    setting.netlist = tmp_path / "cells.spice"
+    setting.netlist.write_text(".subckt comparator inp inn out pbias vdd vss\n.ends\n")
+    assert not model_bench.extracted_top(setting)
+    setting.netlist.write_text(".SUBCKT regenslicer rf dout test tin tavg vdd vss\n.ends\n")
+    assert model_bench.extracted_top(setting)

@@ -170,16 +170,39 @@ at its end.
 | make cases | regenerates the synthetic records in tests/cases/ from tests/cases/make_cases.py |
 | make long-average | 4 ms of unmodulated carrier at fs_cold with avg started 20 mV below its preset, which checks the preset of the pattern and notch benches (runs/average_preset.md); 30 to 40 minutes |
 | make datasheet RUN=... RUN_NAME=... | the datasheet's tables (doc/characteristics.rst, doc/model_figures.rst, doc/short_notch.rst), the README's results table and the plots in doc/ from one whole run's folder |
-| make crossings | the shortest bench of each block at the six crossings outside the lock, in a scratch clone of the current commit, writing runs/crossings.md (JOBS=1 runs one simulation at a time) |
+| make crossings | the shortest bench of each block, and the pattern and the 3 us notch on the whole macro, at the six crossings outside the lock, in a scratch clone of the current commit, writing runs/crossings.md (JOBS=1 runs one simulation at a time) |
 
 ## Layout
 
 Every block is drawn by its own Magic script in layout/, which sources the shared drawing procedures of
 layout/draw.tcl, places the kit's device generators and paints its own wires. CI builds the cells into
 build/layout with `make layout`, and each block has its own configuration in signoff/ that judges it alone:
-DRC, LVS, extraction (capacitance only) and one row at the five corners, biased by its own bench. Every row
-of signoff/regenslicer.toml simulates the five extracted blocks, and the wires between them are still the
-estimated loads of circuit/regenslicer.spice, because the top level is not drawn yet.
+DRC, LVS, extraction (capacitance only) and one row at the five corners, biased by its own bench.
+
+The top level, layout/regenslicer.tcl, places the five cells in two rows and wires them with straight
+paths of its own. The macro is 183.7 by 139.7 um (25,665 um2 against the specification's 0.026 mm2).
+The envelope detector sits at the west end of the north row, so its coupling plate is the rf pin on the
+west edge, and the reference sits east of it. The test multiplexer, the averaging filter and the
+comparator form the south row. env, env_sel, avg and pbias run in a channel between the rows on metal 3,
+with a vss line under the coupling plate and pbias on the lowest track, more than 10 um from rf. dout
+leaves the comparator's south side for the east edge, away from every bias and signal net, and test, tin
+and tavg run straight down to the south edge, which carries the vss strap. signoff/top_level.toml judges
+the whole macro: DRC, LVS (181 devices, 7 ports), extraction, its area, and the carrier's ripple on pbias
+and nbias at 0.7 V peak at the five corners. Every deck of signoff/regenslicer.toml that instantiates
+regenslicer simulates the flat extraction of the whole macro, with the coupling between the blocks'
+wires.
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| rf | west | metal 3 | the coupling plate's edge, y = 91.3 to 139.7 |
+| dout | east | metal 2 | y = 20.0 |
+| test | south | metal 3 | x = 13.6 |
+| tin | south | metal 3 | x = 10.72 |
+| tavg | south | metal 3 | x = 2.08 |
+| vdd | west | metal 2 | y = 80.9 |
+| vss | south | metal 4 | strap across the whole width, y = 0 to 1.2 |
+
+![the macro's layout](doc/regenslicer_layout.png)
 
 | Block | Size (um) | LVS | Wiring (fF) | Own row, extracted |
 |---|---|---|---|---|
@@ -199,7 +222,8 @@ the diode units of both sides another, in three rows with dummies, and the foldi
 foldr's ten units around foldl's nine. The reference's five diode and forty ratioed units sit on one centroid, the mirror's pbias and
 nbias units interdigitate, and the resistor ladder has a dummy segment at each side. The planted layout
 faults (the comparator's latch dummies tied to left, and env routed under the envelope detector's rf
-plate) are caught by the blocks' own rows.
+plate) are caught by the blocks' own rows, and a pbias spur drawn along the coupling plate in place of the
+top level's shield (tests/faults/pbias_beside_rf.patch) by the top level's pbias_ripple row.
 
 ![the comparator's layout](doc/comparator_layout.png)
 
