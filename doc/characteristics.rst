@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
+Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      -  
      -  
      -  
-     - five blocks extracted
+     - whole macro extracted
      - met on the schematic
    * - pattern_weak
      - at most 0
@@ -31,7 +31,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 0
      - 0
      - 0
-     - five blocks extracted
+     - whole macro extracted
      - met on the schematic
    * - pattern_strong
      - at most 0
@@ -41,17 +41,17 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 0
      - 0
      - 0
-     - five blocks extracted
+     - whole macro extracted
      - met on the schematic
    * - pulse_width
      - 2 to 4
      - us
-     - 2.789 to 3.345
-     - 2.519 to 3.168
-     - 2.978 to 3.509
-     - 2.588 to 3.197
-     - 2.596 to 3.135
-     - five blocks extracted
+     - 2.792 to 3.35
+     - 2.525 to 3.175
+     - 2.98 to 3.511
+     - 2.593 to 3.203
+     - 2.6 to 3.139
+     - whole macro extracted
      - met on the schematic
    * - trip_fall
      - 40 to 100
@@ -60,8 +60,8 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 74.29 to 76.2
      - 77.88 to 79.8
      - 74.57 to 76.12
-     - 74.32 to 76.37
-     - five blocks extracted
+     - 74.31 to 76.37
+     - whole macro extracted
      - met on the schematic
    * - hysteresis
      - 15 to 45
@@ -70,18 +70,18 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 36.76 to 38.34
      - 27.7 to 28.62
      - 31.88 to 33.01
-     - 19.43 to 20.11
-     - five blocks extracted
+     - 19.42 to 20.11
+     - whole macro extracted
      - met on the schematic
    * - random_offset
      - at most 20
      - mV
-     - 0.628 to 13.81
+     - 0.023 to 8.483
      -  
      -  
      -  
      -  
-     - five blocks extracted
+     - whole macro extracted
      - met on the schematic
    * - quiescent_power
      - at most 2
@@ -91,27 +91,27 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      -  
      -  
      -  
-     - five blocks extracted
+     - whole macro extracted
      - met on the schematic
    * - startup
      - at most 50
      - us
-     - 0.675
-     - 9.875
+     - 0.375
+     - 4.425
      - 0.125
-     - 2.675
-     - 0.275
-     - five blocks extracted
+     - 1.725
+     - 0.175
+     - whole macro extracted
      - met
    * - model_agreement
      - at most 0.3
      - us
-     - 0.0089 to 0.025
-     - 0.0582 to 0.099
-     - 0.0011 to 0.0622
-     - 0.0027 to 0.0719
-     - 0.0012 to 0.0735
-     - model against five blocks extracted
+     - 0.0023 to 0.0278
+     - 0.056 to 0.0951
+     - 0.0012 to 0.0603
+     - 0.0069 to 0.0774
+     - 0.002 to 0.0698
+     - model against whole macro extracted
      - met on the schematic
    * - follower_margin
      - at least 60
@@ -121,7 +121,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 88.09
      - 88.41
      - 88.37
-     - five blocks extracted
+     - blocks extracted alone
      - met
    * - model_ber (stretch)
      - at most 0.001
@@ -141,7 +141,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 129.9
      - 91.4
      - 109
-     - five blocks extracted
+     - whole macro extracted
      - met (stretch)
    * - uplink_tt
      - at most 0
@@ -218,20 +218,20 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - mV
      - 500.5
      - 500.5
+     - 500.5
      - 500.4
-     - 500.4
-     - 500.4
-     - five blocks extracted
+     - 500.5
+     - whole macro extracted
      - met on the schematic
    * - carrier_strong
      - 686 to 714
      - mV
      - 700.7
+     - 700.8
      - 700.7
      - 700.6
-     - 700.5
-     - 700.6
-     - five blocks extracted
+     - 700.7
+     - whole macro extracted
      - met on the schematic
    * - short_notch
      - exactly 1
@@ -241,17 +241,17 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 1
      - 1
      - 1
-     - five blocks extracted
+     - whole macro extracted
      - met on the schematic
    * - short_notch_width
      - 1 to 3
      - us
-     - 1.654 to 2.194
-     - 1.418 to 2.039
-     - 1.815 to 2.343
-     - 1.517 to 2.076
-     - 1.511 to 2.041
-     - five blocks extracted
+     - 1.659 to 2.199
+     - 1.426 to 2.045
+     - 1.818 to 2.346
+     - 1.522 to 2.082
+     - 1.515 to 2.045
+     - whole macro extracted
      - met on the schematic
    * - envelope_level
      - at least 450
@@ -261,7 +261,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 438.3
      - 137
      - 282.3
-     - five blocks extracted
+     - blocks extracted alone
      - missed
    * - envelope_floor
      - at least 130
@@ -271,7 +271,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 438.3
      - 137
      - 282.3
-     - five blocks extracted
+     - blocks extracted alone
      - met
    * - envelope_ripple
      - at most 25
@@ -281,7 +281,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 17.8 to 22.51
      - 14.81 to 18.92
      - 15.51 to 20.26
-     - five blocks extracted
+     - blocks extracted alone
      - met
    * - envelope_well
      - at most 1
@@ -291,7 +291,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 0
      - 0
      - 0
-     - five blocks extracted
+     - blocks extracted alone
      - met
    * - average_dc
      - at most 5
@@ -301,7 +301,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 2.801
      - 3.034
      - 1.705
-     - five blocks extracted
+     - blocks extracted alone
      - met
    * - average_settling
      - at most 10
@@ -311,7 +311,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 2.887
      - 2.077
      - 3.38
-     - five blocks extracted
+     - blocks extracted alone
      - met
    * - average_train
      - at most 10
@@ -321,7 +321,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 8.126
      - 5.611
      - 6.837
-     - five blocks extracted
+     - blocks extracted alone
      - met
    * - follower_offset
      - at most 2
@@ -331,7 +331,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      -  
      -  
      -  
-     - five blocks extracted
+     - blocks extracted alone
      - met
    * - comparator_skew
      - at most 0.3
@@ -341,7 +341,7 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 0.01982 to 0.02202
      - 0.04063 to 0.04429
      - 0.01155 to 0.0147
-     - five blocks extracted
+     - blocks extracted alone
      - met on the schematic
    * - comparator_headroom
      - at least 100
@@ -351,15 +351,35 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 271.3 to 301.4
      - 310.9 to 334.2
      - 176.4 to 205.8
-     - five blocks extracted
+     - blocks extracted alone
      - met on the schematic
    * - offset_sigma
      - at most 4
      - mV
-     - 5.216
+     - 4.638
      -  
      -  
      -  
      -  
-     - five blocks extracted
+     - whole macro extracted
      - missed on the schematic
+   * - rf_input_capacitance (stretch)
+     - at most 2000
+     - fF
+     - 161.2 to 167.4
+     - 169.7 to 176.9
+     - 152.1 to 156.9
+     - 174.8 to 182.4
+     - 173.1 to 180.4
+     - whole macro extracted
+     - met on the schematic (stretch)
+   * - rf_parallel_resistance (stretch)
+     - at least 0.075
+     - MOhm
+     - 3.489 to 4.501
+     - 4.45 to 5.666
+     - 2.147 to 2.4
+     - 4.083 to 5.187
+     - 3.2 to 4.101
+     - whole macro extracted
+     - met on the schematic (stretch)

@@ -73,6 +73,41 @@ The macro is 183.7 by 139.7 um (25,665 um2). Positions are in um from its lower 
      - ground and substrate
      - south edge, metal 4 strap across the whole width, y = 0 to 1.2
 
+RF input
+--------
+
+The coil's tank must be tuned with the macro's own input in place. rf_input drives rf from a stiff sine
+at 13.56 MHz on the whole macro extracted, and takes the pin's admittance from the fundamental of its
+current over the last 40 carrier cycles of 30 us. The input is a capacitance of 0.15 to 0.18 pF in
+parallel with a resistance of 2 to 6 MOhm, which carries the rectifier's loss. The figures below are from the CI run of f5bb5e3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Capacitance, 0.5 / 0.7 V peak (fF)
+     - Parallel resistance, 0.5 / 0.7 V peak (MOhm)
+   * - tt
+     - 167.4 / 161.2
+     - 3.49 / 4.50
+   * - ss_cold
+     - 176.9 / 169.7
+     - 4.45 / 5.67
+   * - ff_hot
+     - 156.9 / 152.1
+     - 2.15 / 2.40
+   * - fs_cold
+     - 182.4 / 174.8
+     - 4.08 / 5.19
+   * - fs_hot
+     - 180.4 / 173.1
+     - 3.20 / 4.10
+
+Against the 1.5 uH coil, a change of 30 fF in the macro's input moves the tank's resonance by about
+0.02%, and the lowest parallel resistance, 2.1 MOhm, is about 800 times the tank's own 2.55 kOhm, so
+it costs the tank's Q well under 1%. The benches tune the tank for 0.15 pF of macro input,
+and their source is scaled so that the rf peak lands on its set level within 2%.
+
 Operating conditions
 --------------------
 
@@ -112,11 +147,12 @@ run at tt only.
 
 Every transistor row whose bench instantiates the macro (pattern, notch, ramp, offset, idle, startup,
 rf_input and the model's notch) is simulated on the flat extraction of the whole drawn macro
-(capacitance only), with the coupling between the blocks' wires. The block benches (envelope, averager,
-follower and comparator) run the blocks' own extractions with estimated loads between them. signoff
-labels a status "on the schematic" where the bench also holds the kit's flip-flop as the output load,
-which is simulated from its SPICE netlist. Model rows come from the Python model, whose parameters are
-taken from block runs at the same corner on the extracted blocks.
+(capacitance only), with the coupling between the blocks' wires, and is marked "whole macro extracted".
+The block benches (envelope, averager, follower and comparator) run each block's own extraction with
+estimated loads on its ports, and are marked "blocks extracted alone". signoff labels a status "on the
+schematic" where the bench also holds the kit's flip-flop as the output load, which is simulated from its
+SPICE netlist. Model rows come from the Python model, whose parameters are taken from block runs at the
+same corner on the extracted blocks.
 
 .. include:: characteristics.rst
 
@@ -124,7 +160,7 @@ envelope_level is recorded as out of reach with these diodes (the design notes, 
 MOS doubler), and envelope_floor holds the level that the slicing needs. offset_sigma, the project's
 budget for the falling trip's random offset, is missed at 4.64 mV on the whole macro (5.22 mV with the
 blocks extracted alone), while the specification's random_offset
-row holds with a largest sample of 13.8 mV. The low-threshold latch that the lone 2 us notch needs raised
+row holds with a largest sample of 8.5 mV. The low-threshold latch that the lone 2 us notch needs raised
 the sigma from 4.25 mV, and larger standard-threshold latches met the budget but slowed the comparator too
 much for the pattern at the cold corners (the design notes, Random offset of the folded comparator and
 Lone 2 us notch at the low end of the coil range). Both rows stay open in signoff/pending, as do the
@@ -148,7 +184,7 @@ decide before the carrier returns. Its figures are in the section Short notch be
 
 .. image:: pattern_tt.png
 
-The pattern bench at tt, 0.5 V peak and 30% depth (rf, env, avg and dout), with the five blocks extracted.
+The pattern bench at tt, 0.5 V peak and 30% depth (rf, env, avg and dout), on the whole macro extracted.
 
 .. image:: pulse_width.png
 
@@ -254,7 +290,7 @@ counts bit errors while the rf peak moves by 50 mV and back at 80% of that limit
 A coupling that falls faster than drift_limit_v_per_ms (0.03 to 0.06 V/ms of rf peak) leaves the average
 above env by more than the falling trip, and dout then goes high with no notch sent until the average
 catches up. A rising coupling is slewed eight times faster, but for small errors the average lags
-a rising env by its time constant times env's rate. In the CI run of 752e8d5 every corner and coil level
+a rising env by its time constant times env's rate. In the CI run of f5bb5e3 every corner and coil level
 recovered every bit of its drift record. In the earlier CI run of 00d3afb, with only the comparator
 drawn, ss_cold at 0.5 V peak and 30% depth missed 15 of 237 notches on the rising leg, where that lag
 reached about 25 mV against an envelope of only 157 mV. A rising coupling near the drift limit therefore

@@ -517,3 +517,11 @@ method, and the transient fallback left avg at 483 mV over an env of 174 mV, so 
 preset and the fault counted as not caught. The default solver converged on the same deck to an avg
 2.9 mV above env. The benches now run the operating point with KLU and, where avg lands more than 50 mV
 from env, once more with the default solver, and the preset is still refused if both fail.
+
+Results table naming the leaves on the whole macro
+--------------------------------------------------
+
+The first results table written from a run on the drawn top level named the five leaf cells in the
+Netlist column of every row, because the generator listed every cell with a layout key. The rows whose
+benches instantiate regenslicer now read "whole macro extracted", found from the benches' decks, and the
+block benches read "blocks extracted alone".

@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
+Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
 
 .. list-table::
    :header-rows: 1
@@ -18,36 +18,36 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - drift_bits
    * - tt
      - 0.5 V, 30%
-     - 0.0089
-     - 2.78
-     - 2.789
-     - 0.6558
+     - 0.0023
+     - 2.79
+     - 2.792
+     - 0.6559
      - 0
      - 2048
-     - 52.6
+     - 52.7
      - 448
      - 0.0317
      - 0
      - 248
    * - tt
      - 0.5 V, 100%
-     - 0.0101
-     - 3.15
+     - 0.0034
      - 3.16
-     - 0.6558
+     - 3.163
+     - 0.6559
      - 0
      - 2048
-     - 53
+     - 53.1
      - 192
      - 0.0317
      - 0
      - 248
    * - tt
      - 0.7 V, 30%
-     - 0.0229
+     - 0.0278
      - 3.06
-     - 3.083
-     - 0.5829
+     - 3.088
+     - 0.5828
      - 0
      - 2048
      - 59.8
@@ -57,22 +57,22 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 226
    * - tt
      - 0.7 V, 100%
-     - 0.025
-     - 3.32
-     - 3.345
-     - 0.5829
+     - 0.0197
+     - 3.33
+     - 3.35
+     - 0.5828
      - 0
      - 2048
-     - 58.9
+     - 59
      - 624
      - 0.0349
      - 0
      - 226
    * - ss_cold
      - 0.5 V, 30%
-     - 0.099
-     - 2.42
-     - 2.519
+     - 0.0951
+     - 2.43
+     - 2.525
      - 0.679
      - 0
      - 2048
@@ -83,23 +83,23 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 224
    * - ss_cold
      - 0.5 V, 100%
-     - 0.0582
+     - 0.063
      - 2.8
-     - 2.858
+     - 2.863
      - 0.679
      - 0
      - 2048
-     - 52.4
+     - 52.5
      - 256
      - 0.0352
      - 0
      - 224
    * - ss_cold
      - 0.7 V, 30%
-     - 0.0629
+     - 0.056
      - 2.98
-     - 2.917
-     - 0.6968
+     - 2.924
+     - 0.6972
      - 0
      - 2048
      - 45.7
@@ -109,36 +109,36 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 248
    * - ss_cold
      - 0.7 V, 100%
-     - 0.0622
-     - 3.23
-     - 3.168
-     - 0.6968
+     - 0.065
+     - 3.24
+     - 3.175
+     - 0.6972
      - 0
      - 2048
-     - 44.9
+     - 44.8
      - 704
      - 0.0318
      - 0
      - 248
    * - ff_hot
      - 0.5 V, 30%
-     - 0.0622
+     - 0.0603
      - 3.04
-     - 2.978
-     - 0.6617
+     - 2.98
+     - 0.6619
      - 0
      - 2048
-     - 69.9
+     - 69.8
      - 496
      - 0.0619
      - 0
      - 128
    * - ff_hot
      - 0.5 V, 100%
-     - 0.0072
+     - 0.0051
      - 3.4
-     - 3.393
-     - 0.6617
+     - 3.395
+     - 0.6619
      - 0
      - 2048
      - 69.1
@@ -148,10 +148,10 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 128
    * - ff_hot
      - 0.7 V, 30%
-     - 0.0017
+     - 0.004
      - 3.27
-     - 3.272
-     - 0.5954
+     - 3.274
+     - 0.5955
      - 0
      - 2048
      - 84
@@ -161,10 +161,10 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 150
    * - ff_hot
      - 0.7 V, 100%
-     - 0.0011
+     - 0.0012
      - 3.51
-     - 3.509
-     - 0.5954
+     - 3.511
+     - 0.5955
      - 0
      - 2048
      - 83.3
@@ -174,22 +174,22 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 150
    * - fs_cold
      - 0.5 V, 30%
-     - 0.0719
-     - 2.66
-     - 2.588
+     - 0.0774
+     - 2.67
+     - 2.593
      - 0.5992
      - 0
      - 2048
-     - 56.3
+     - 56.4
      - 320
      - 0.0408
      - 0
      - 194
    * - fs_cold
      - 0.5 V, 100%
-     - 0.0519
+     - 0.0471
      - 2.91
-     - 2.858
+     - 2.863
      - 0.5992
      - 0
      - 2048
@@ -200,9 +200,9 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 194
    * - fs_cold
      - 0.7 V, 30%
-     - 0.0168
+     - 0.0114
      - 2.97
-     - 2.953
+     - 2.959
      - 0.624
      - 0
      - 2048
@@ -213,9 +213,9 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 265
    * - fs_cold
      - 0.7 V, 100%
-     - 0.0027
-     - 3.2
-     - 3.197
+     - 0.0069
+     - 3.21
+     - 3.203
      - 0.624
      - 0
      - 2048
@@ -226,9 +226,9 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 265
    * - fs_hot
      - 0.5 V, 30%
-     - 0.0735
+     - 0.0698
      - 2.67
-     - 2.596
+     - 2.6
      - 0.6222
      - 0
      - 2048
@@ -239,39 +239,39 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 190
    * - fs_hot
      - 0.5 V, 100%
-     - 0.0353
+     - 0.0322
      - 3.03
-     - 2.995
+     - 2.998
      - 0.6222
      - 0
      - 2048
-     - 74.4
+     - 74.5
      - 144
      - 0.0415
      - 0
      - 190
    * - fs_hot
      - 0.7 V, 30%
-     - 0.0012
+     - 0.002
      - 2.87
-     - 2.869
-     - 0.5096
+     - 2.872
+     - 0.5095
      - 0
      - 2048
-     - 97
+     - 97.1
      - 784
      - 0.0366
      - 0
      - 215
    * - fs_hot
      - 0.7 V, 100%
-     - 0.0046
-     - 3.14
-     - 3.135
-     - 0.5096
+     - 0.0111
+     - 3.15
+     - 3.139
+     - 0.5095
      - 0
      - 2048
-     - 95.4
+     - 95.5
      - 560
      - 0.0366
      - 0

@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
+Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
 
 .. list-table::
    :header-rows: 1
@@ -11,37 +11,37 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
      - 0.7 V, 30%
      - 0.7 V, 100%
    * - tt
-     - 1.654 / 1.65
-     - 2.083 / 2.07
-     - 1.835 / not run
-     - 2.147 / not run
-     - 1.931 / 1.92
-     - 2.194 / 2.18
+     - 1.659 / 1.66
+     - 2.089 / 2.08
+     - 1.839 / not run
+     - 2.152 / not run
+     - 1.936 / 1.92
+     - 2.199 / 2.19
    * - ss_cold
-     - 1.418 / 1.34
-     - 1.843 / 1.79
-     - 1.673 / not run
-     - 1.981 / not run
-     - 1.784 / 1.83
-     - 2.039 / 2.09
+     - 1.426 / 1.35
+     - 1.849 / 1.79
+     - 1.68 / not run
+     - 1.986 / not run
+     - 1.79 / 1.83
+     - 2.045 / 2.1
    * - ff_hot
-     - 1.815 / 1.88
-     - 2.234 / 2.26
-     - 1.983 / not run
-     - 2.293 / not run
-     - 2.09 / 2.09
-     - 2.343 / 2.35
+     - 1.818 / 1.88
+     - 2.237 / 2.26
+     - 1.986 / not run
+     - 2.296 / not run
+     - 2.093 / 2.09
+     - 2.346 / 2.35
    * - fs_cold
-     - 1.517 / 1.57
-     - 1.857 / 1.91
-     - 1.747 / not run
-     - 2.027 / not run
-     - 1.833 / 1.84
-     - 2.076 / 2.08
+     - 1.522 / 1.58
+     - 1.862 / 1.91
+     - 1.754 / not run
+     - 2.033 / not run
+     - 1.839 / 1.84
+     - 2.082 / 2.09
    * - fs_hot
-     - 1.511 / 1.57
-     - 1.95 / 1.98
-     - 1.681 / not run
-     - 2.002 / not run
-     - 1.774 / 1.78
-     - 2.041 / 2.04
+     - 1.515 / 1.57
+     - 1.954 / 1.98
+     - 1.685 / not run
+     - 2.006 / not run
+     - 1.777 / 1.78
+     - 2.045 / 2.05

@@ -78,6 +78,7 @@ def by_corner(row, table):
 
 
 BLOCKS = ["envelope_detector", "test_mux", "averaging_filter", "comparator", "beta_reference"]
+INSTANCE = re.compile(r"^x\S*\s.*\sregenslicer\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def extracted(root):
@@ -91,22 +92,37 @@ def extracted(root):
     return ", ".join(name for name in BLOCKS if name in drawn) + " extracted"
 
 
-def source(row, netlist):
-    """Netlist of a row: the model, or the transistor benches with the drawn blocks extracted."""
-    if row["figure"].startswith("model."):
-        return "model" if row["name"] == "model_ber" else f"model against {netlist}"
+def whole_macro_benches(root):
+    """Benches whose decks instantiate regenslicer, where the top cell is drawn; empty where it is not."""
+    config = tomllib.loads((root / "signoff" / "regenslicer.toml").read_text())
+    if not any(cell["name"] == "regenslicer" and cell.get("layout") for cell in config.get("cell", [])):
+        return set()
+    return {bench["name"] for bench in config.get("bench", [])
+            if "deck" in bench and INSTANCE.search((root / bench["deck"]).read_text())}
+
+
+def source(row, netlist, whole=frozenset()):
+    """Netlist of a row: the model, the whole macro extracted, or the transistor benches with the drawn blocks."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model" if row["name"] == "model_ber" else "model against " + (
+            "whole macro extracted" if whole else netlist)
+    if bench in whole:
+        return "whole macro extracted"
+    if whole:
+        return "blocks extracted alone"
     return netlist
 
 
 def characteristics(root, run):
     """(name, limit, unit, five corner cells, source, status) for every row."""
     table, status = values(run), statuses(run)
-    netlist = extracted(root)
+    netlist, whole = extracted(root), whole_macro_benches(root)
     rows = []
     for row in specification(root):
         cells = by_corner(row, table)
         rows.append((row["name"] + (" (stretch)" if row.get("stretch") else ""), limit(row), row.get("unit", ""),
-                     cells, source(row, netlist) if any(cells) else "none", status.get(row.get("about", ""), "not run")))
+                     cells, source(row, netlist, whole) if any(cells) else "none", status.get(row.get("about", ""), "not run")))
     return rows
 
 
@@ -221,7 +237,7 @@ def plot_trips(table, path):
     left.set(xlabel="forced average (V)", ylabel="average less falling trip (mV)", ylim=(40, 100))
     right.set(xlabel="forced average (V)", ylabel="hysteresis (mV)", ylim=(15, 45))
     left.legend(fontsize=7)
-    finish(figure, path, "trip points through the test mode, extracted blocks")
+    finish(figure, path, "trip points through the test mode, whole macro extracted")
 
 
 def pattern_widths(record, vdd):
@@ -252,7 +268,7 @@ def plot_pulse_widths(root, run, path):
         axis.set(xlabel="notch width (us)", title=f"{amp:g} V peak, {depth:.0%} depth")
     axes[0].set_ylabel("dout pulse width (us)")
     axes[0].legend(fontsize=7)
-    finish(figure, path, "pulse width against notch width, pattern bench, extracted blocks")
+    finish(figure, path, "pulse width against notch width, pattern bench, whole macro extracted")
 
 
 def plot_envelope(runs, path):

@@ -71,3 +71,35 @@ def test_limits_read_as_words():
     assert datasheet.limit({"max": 0.3}) == "at most 0.3"
     assert datasheet.limit({"min": 60}) == "at least 60"
 
+
+
+def project(tmp_path, top_drawn):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "notch.sp").write_text("notch\nxdut rf dout test tin tavg vdd 0 regenslicer\n")
+    (tmp_path / "benches" / "envelope.sp").write_text("envelope\nxenv rf env nbias vdd 0 envelope_detector\n")
+    layout = 'layout = "build/layout/regenslicer.mag"\n' if top_drawn else ""
+    (tmp_path / "signoff" / "regenslicer.toml").write_text(
+        f'[[cell]]\nname = "regenslicer"\n{layout}\n'
+        '[[cell]]\nname = "comparator"\nlayout = "build/layout/comparator.mag"\n\n'
+        '[[bench]]\nname = "notch"\ndeck = "benches/notch.sp"\n\n'
+        '[[bench]]\nname = "envelope"\ndeck = "benches/envelope.sp"\n')
+    return tmp_path
+
+
+def test_rows_on_the_drawn_top_name_the_whole_macro(tmp_path):
+    root = project(tmp_path, top_drawn=True)
+    whole = datasheet.whole_macro_benches(root)
+    assert whole == {"notch"}
+    netlist = datasheet.extracted(root)
+    assert datasheet.source({"name": "pulse_width", "figure": "notch.width_us"}, netlist, whole) == "whole macro extracted"
+    assert datasheet.source({"name": "envelope_floor", "figure": "envelope.env_mv"}, netlist, whole) == "blocks extracted alone"
+    assert datasheet.source({"name": "model_agreement", "figure": "model.pw_error_us"}, netlist, whole) == \
+        "model against whole macro extracted"
+
+
+def test_rows_without_a_drawn_top_name_the_drawn_blocks(tmp_path):
+    root = project(tmp_path, top_drawn=False)
+    assert datasheet.whole_macro_benches(root) == set()
+    assert datasheet.source({"name": "pulse_width", "figure": "notch.width_us"}, "comparator extracted") == \
+        "comparator extracted"

@@ -41,12 +41,14 @@ and ramp the comparator input.
 
 ## Results
 
-The table below comes from the CI run of `.ci/run` on commit 752e8d5 in a clean clone with an empty HOME, on
-2026-12-24 (runs/ci.md). In every transistor row the five blocks are simulated from their extracted
-layouts (capacitance only), and the wires between the blocks are the estimated loads of the macro's
-netlist, because the top level is not drawn yet. signoff labels a status "on the schematic" where the
-bench also holds the kit's flip-flop as the output load, which is simulated from its SPICE netlist.
-model_agreement compares the Python model with those transistors, and model_ber is the model's alone. The
+The table below comes from the CI run of `.ci/run` on commit f5bb5e3 in a clean clone with an empty HOME, on
+2026-12-25 (runs/ci.md). Every transistor row whose bench instantiates the macro is simulated on the flat
+extraction of the whole drawn macro (capacitance only), with the coupling between the blocks' wires, and
+is marked "whole macro extracted". The block benches (envelope, averager, follower and comparator) run
+each block's own extraction with estimated loads on its ports, marked "blocks extracted alone". signoff
+labels a status "on the schematic" where the bench also holds the kit's flip-flop as the output load,
+which is simulated from its SPICE netlist.
+model_agreement compares the Python model with the whole extracted macro, and model_ber is the model's alone. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistance and capacitance), ff_hot (1.98 V,
 70 C, low resistance and capacitance), fs_cold and fs_hot (the kit's fs section, slow nfet and fast pfet,
 at 1.62 V, 0 and 70 C). Mismatch is 30 fixed-seed samples at tt. Where a row runs at several coil
@@ -54,23 +56,23 @@ levels, depths or forced averages, a cell gives the least and the greatest figur
 the model's figures, is in the datasheet (doc/datasheet.rst).
 
 <!-- results table: written by python3 -m regenslicer.datasheet -->
-Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
+Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | at most 0 |  | 0 |  |  |  |  | five blocks extracted | met on the schematic |
-| pattern_weak | at most 0 |  | 0 | 0 | 0 | 0 | 0 | five blocks extracted | met on the schematic |
-| pattern_strong | at most 0 |  | 0 | 0 | 0 | 0 | 0 | five blocks extracted | met on the schematic |
-| pulse_width | 2 to 4 | us | 2.789 to 3.345 | 2.519 to 3.168 | 2.978 to 3.509 | 2.588 to 3.197 | 2.596 to 3.135 | five blocks extracted | met on the schematic |
-| trip_fall | 40 to 100 | mV | 76.97 to 78.86 | 74.29 to 76.2 | 77.88 to 79.8 | 74.57 to 76.12 | 74.32 to 76.37 | five blocks extracted | met on the schematic |
-| hysteresis | 15 to 45 | mV | 36.25 to 37.55 | 36.76 to 38.34 | 27.7 to 28.62 | 31.88 to 33.01 | 19.43 to 20.11 | five blocks extracted | met on the schematic |
-| random_offset | at most 20 | mV | 0.628 to 13.81 |  |  |  |  | five blocks extracted | met on the schematic |
-| quiescent_power | at most 2 | uW | 1.163 |  |  |  |  | five blocks extracted | met on the schematic |
-| startup | at most 50 | us | 0.675 | 9.875 | 0.125 | 2.675 | 0.275 | five blocks extracted | met |
-| model_agreement | at most 0.3 | us | 0.0089 to 0.025 | 0.0582 to 0.099 | 0.0011 to 0.0622 | 0.0027 to 0.0719 | 0.0012 to 0.0735 | model against five blocks extracted | met on the schematic |
-| follower_margin | at least 60 | deg | 88.25 | 88.43 | 88.09 | 88.41 | 88.37 | five blocks extracted | met |
+| function_tt | at most 0 |  | 0 |  |  |  |  | whole macro extracted | met on the schematic |
+| pattern_weak | at most 0 |  | 0 | 0 | 0 | 0 | 0 | whole macro extracted | met on the schematic |
+| pattern_strong | at most 0 |  | 0 | 0 | 0 | 0 | 0 | whole macro extracted | met on the schematic |
+| pulse_width | 2 to 4 | us | 2.792 to 3.35 | 2.525 to 3.175 | 2.98 to 3.511 | 2.593 to 3.203 | 2.6 to 3.139 | whole macro extracted | met on the schematic |
+| trip_fall | 40 to 100 | mV | 76.97 to 78.86 | 74.29 to 76.2 | 77.88 to 79.8 | 74.57 to 76.12 | 74.31 to 76.37 | whole macro extracted | met on the schematic |
+| hysteresis | 15 to 45 | mV | 36.25 to 37.55 | 36.76 to 38.34 | 27.7 to 28.62 | 31.88 to 33.01 | 19.42 to 20.11 | whole macro extracted | met on the schematic |
+| random_offset | at most 20 | mV | 0.023 to 8.483 |  |  |  |  | whole macro extracted | met on the schematic |
+| quiescent_power | at most 2 | uW | 1.163 |  |  |  |  | whole macro extracted | met on the schematic |
+| startup | at most 50 | us | 0.375 | 4.425 | 0.125 | 1.725 | 0.175 | whole macro extracted | met |
+| model_agreement | at most 0.3 | us | 0.0023 to 0.0278 | 0.056 to 0.0951 | 0.0012 to 0.0603 | 0.0069 to 0.0774 | 0.002 to 0.0698 | model against whole macro extracted | met on the schematic |
+| follower_margin | at least 60 | deg | 88.25 | 88.43 | 88.09 | 88.41 | 88.37 | blocks extracted alone | met |
 | model_ber (stretch) | at most 0.001 |  | 0 | 0 | 0 | 0 | 0 | model | met on the schematic (stretch) |
-| reference_current (stretch) | 60 to 160 | nA | 100.1 | 82.51 | 129.9 | 91.4 | 109 | five blocks extracted | met (stretch) |
+| reference_current (stretch) | 60 to 160 | nA | 100.1 | 82.51 | 129.9 | 91.4 | 109 | whole macro extracted | met (stretch) |
 | uplink_tt | at most 0 |  |  |  |  |  |  | none | not measured |
 | uplink | at most 0 |  |  |  |  |  |  | none | not measured |
 | clock_start | at most 2 | us |  |  |  |  |  | none | not measured |
@@ -78,36 +80,39 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit 752e8d5.
 | logic_reset | at most 0 |  |  |  |  |  |  | none | not measured |
 | flow_slack | at least 0 | ns |  |  |  |  |  | none | not measured |
 | flow_violations | at most 0 |  |  |  |  |  |  | none | not measured |
-| carrier_weak | 490 to 510 | mV | 500.5 | 500.5 | 500.4 | 500.4 | 500.4 | five blocks extracted | met on the schematic |
-| carrier_strong | 686 to 714 | mV | 700.7 | 700.7 | 700.6 | 700.5 | 700.6 | five blocks extracted | met on the schematic |
-| short_notch | exactly 1 |  | 1 | 1 | 1 | 1 | 1 | five blocks extracted | met on the schematic |
-| short_notch_width | 1 to 3 | us | 1.654 to 2.194 | 1.418 to 2.039 | 1.815 to 2.343 | 1.517 to 2.076 | 1.511 to 2.041 | five blocks extracted | met on the schematic |
-| envelope_level | at least 450 | mV | 274.7 | 154.8 | 438.3 | 137 | 282.3 | five blocks extracted | missed |
-| envelope_floor | at least 130 | mV | 274.7 | 154.8 | 438.3 | 137 | 282.3 | five blocks extracted | met |
-| envelope_ripple | at most 25 | mV | 15.34 to 19.44 | 13.55 to 17.52 | 17.8 to 22.51 | 14.81 to 18.92 | 15.51 to 20.26 | five blocks extracted | met |
-| envelope_well | at most 1 | nA | 0 | 0 | 0 | 0 | 0 | five blocks extracted | met |
-| average_dc | at most 5 | mV | 1.282 | 1.15 | 2.801 | 3.034 | 1.705 | five blocks extracted | met |
-| average_settling | at most 10 | mV | 2.983 | 7.728 | 2.887 | 2.077 | 3.38 | five blocks extracted | met |
-| average_train | at most 10 | mV | 6.037 | 4.816 | 8.126 | 5.611 | 6.837 | five blocks extracted | met |
-| follower_offset | at most 2 | mV | 1.656 |  |  |  |  | five blocks extracted | met |
-| comparator_skew | at most 0.3 | us | 0.04391 to 0.04852 | 0.06122 to 0.07053 | 0.01982 to 0.02202 | 0.04063 to 0.04429 | 0.01155 to 0.0147 | five blocks extracted | met on the schematic |
-| comparator_headroom | at least 100 | mV | 404.1 to 428.7 | 506.7 to 528.9 | 271.3 to 301.4 | 310.9 to 334.2 | 176.4 to 205.8 | five blocks extracted | met on the schematic |
-| offset_sigma | at most 4 | mV | 5.216 |  |  |  |  | five blocks extracted | missed on the schematic |
+| carrier_weak | 490 to 510 | mV | 500.5 | 500.5 | 500.5 | 500.4 | 500.5 | whole macro extracted | met on the schematic |
+| carrier_strong | 686 to 714 | mV | 700.7 | 700.8 | 700.7 | 700.6 | 700.7 | whole macro extracted | met on the schematic |
+| short_notch | exactly 1 |  | 1 | 1 | 1 | 1 | 1 | whole macro extracted | met on the schematic |
+| short_notch_width | 1 to 3 | us | 1.659 to 2.199 | 1.426 to 2.045 | 1.818 to 2.346 | 1.522 to 2.082 | 1.515 to 2.045 | whole macro extracted | met on the schematic |
+| envelope_level | at least 450 | mV | 274.7 | 154.8 | 438.3 | 137 | 282.3 | blocks extracted alone | missed |
+| envelope_floor | at least 130 | mV | 274.7 | 154.8 | 438.3 | 137 | 282.3 | blocks extracted alone | met |
+| envelope_ripple | at most 25 | mV | 15.34 to 19.44 | 13.55 to 17.52 | 17.8 to 22.51 | 14.81 to 18.92 | 15.51 to 20.26 | blocks extracted alone | met |
+| envelope_well | at most 1 | nA | 0 | 0 | 0 | 0 | 0 | blocks extracted alone | met |
+| average_dc | at most 5 | mV | 1.282 | 1.15 | 2.801 | 3.034 | 1.705 | blocks extracted alone | met |
+| average_settling | at most 10 | mV | 2.983 | 7.728 | 2.887 | 2.077 | 3.38 | blocks extracted alone | met |
+| average_train | at most 10 | mV | 6.037 | 4.816 | 8.126 | 5.611 | 6.837 | blocks extracted alone | met |
+| follower_offset | at most 2 | mV | 1.656 |  |  |  |  | blocks extracted alone | met |
+| comparator_skew | at most 0.3 | us | 0.04391 to 0.04852 | 0.06122 to 0.07053 | 0.01982 to 0.02202 | 0.04063 to 0.04429 | 0.01155 to 0.0147 | blocks extracted alone | met on the schematic |
+| comparator_headroom | at least 100 | mV | 404.1 to 428.7 | 506.7 to 528.9 | 271.3 to 301.4 | 310.9 to 334.2 | 176.4 to 205.8 | blocks extracted alone | met on the schematic |
+| offset_sigma | at most 4 | mV | 4.638 |  |  |  |  | whole macro extracted | missed on the schematic |
+| rf_input_capacitance (stretch) | at most 2000 | fF | 161.2 to 167.4 | 169.7 to 176.9 | 152.1 to 156.9 | 174.8 to 182.4 | 173.1 to 180.4 | whole macro extracted | met on the schematic (stretch) |
+| rf_parallel_resistance (stretch) | at least 0.075 | MOhm | 3.489 to 4.501 | 4.45 to 5.666 | 2.147 to 2.4 | 4.083 to 5.187 | 3.2 to 4.101 | whole macro extracted | met on the schematic (stretch) |
 <!-- end of results table -->
 
-The rows down to flow_violations are the locked rows (follower_margin is the stability row, and the
-rows from uplink_tt on belong to the load modulator, which is not built yet), and the rest are the
-project's own rows from the design reviews. The comparator switches in 0.59 to 1.16 us at
-20 mV of overdrive (ff_hot to ss_cold), with both edges within 0.071 us of each other. Each block also
-signs off alone in its own configuration (see Layout below), and the planted layout faults are caught
-there.
+The rows down to flow_violations are the locked rows (follower_margin is the stability row, and the rows
+from uplink_tt on belong to the load modulator, which is not built yet), and the rest are the project's
+own rows from the design reviews. rf_input_capacitance and rf_parallel_resistance are the rf pin's
+loading at 13.56 MHz, which the coil's tank is tuned for (the datasheet's RF input section). The
+comparator switches in 0.59 to 1.16 us at 20 mV of overdrive (ff_hot to ss_cold), with both edges within
+0.071 us of each other. Each block also signs off alone in its own configuration (see Layout below), and
+the planted layout faults are caught there.
 
-The 3 us notch gives 2.52 to 3.51 us, inside the specification's 2 to 4 us and the plan's 2.4 to 3.6 us.
+The 3 us notch gives 2.53 to 3.51 us, inside the specification's 2 to 4 us and the plan's 2.4 to 3.6 us.
 A lone 2 us notch, the shortest that the specification allows, with no longer notch before it, gives
-exactly one pulse of 1.42 to 2.34 us at 0.5, 0.6 and 0.7 V peak, 30% and 100% depth and every corner
+exactly one pulse of 1.43 to 2.35 us at 0.5, 0.6 and 0.7 V peak, 30% and 100% depth and every corner
 (rows short_notch and short_notch_width, and the table of the datasheet's Short notch section). The
 tightest case is ss_cold at 0.5 V peak and 30% depth, where the envelope idles at 156 mV and falls at the
-bleed's slowest rate. In the pattern, the 2 us notch that follows the 10 us notch now gives 1.68 to
+bleed's slowest rate. In the pattern, the 2 us notch that follows the 10 us notch now gives 1.69 to
 1.88 us at 0.5 V peak and 30% depth (0.72 us at ss_cold before the comparator's latch was rebuilt).
 The crossings outside the locked corners are in runs/crossings.md, and the check of the average's
 preset against a long run is in runs/average_preset.md.
@@ -121,10 +126,11 @@ from one reference unit (tests/faults/bleed_one_unit.patch) by pulse_width, and 
 on pbias (tests/faults/startup_gate_on_pbias.patch) by the startup bench, which reports that the
 reference never settled.
 
-offset_sigma, the project's budget for the falling trip's random offset, is 5.22 mV against 4 mV. The
-low-threshold latch that the short notch needs raised it from 4.25 mV, and larger standard-threshold
-latches met it but made the comparator too slow for the pattern at the cold corners (runs/offset_sigma/).
-The specification's random_offset row holds, with a largest sample of 13.8 mV against 20 mV. The load
+offset_sigma, the project's budget for the falling trip's random offset, is 4.64 mV against 4 mV on the
+whole macro (5.22 mV with the blocks extracted alone). The low-threshold latch that the short notch needs
+raised it from 4.25 mV, and larger standard-threshold latches met it but made the comparator too slow for
+the pattern at the cold corners (runs/offset_sigma/). The specification's random_offset row holds, with a
+largest sample of 8.5 mV against 20 mV. The load
 modulator's locked rows (uplink_tt, uplink, clock_start, logic_bench, logic_reset, flow_slack and
 flow_violations) are open until the load modulator is built.
 
@@ -153,9 +159,10 @@ build/pattern_tt.png. It took 2 min 40 s on a fresh clone with an empty HOME.
 
 `bash .ci/run` installs the Python packages, checks that the tools are on PATH and runs `make check`,
 which is the test command: pytest on the product code, the drawn blocks built from their Magic scripts,
-then `signoff run` on every configuration in signoff/, each run whatever another one gives. It takes
-20 to 23 minutes on 8 cores (runs/ci.md). The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `.ci/run` prints
+then `signoff run` on every configuration in signoff/, each run whatever another one gives. It took
+40 minutes on 8 cores on commit f5bb5e3, with three other simulations sharing the machine
+(runs/ci.md). The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `.ci/run` prints
 at its end.
 
 ## Make targets

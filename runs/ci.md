@@ -1,5 +1,28 @@
 # CI wall time
 
+The whole of CI on commit f5bb5e3, the first with the top level drawn, in a clean clone with an empty HOME
+and a copy of shared/ beside it, on this machine's 8 cores, on 2026-12-25, with three single-core
+simulations of other work running beside it for most of the run:
+
+    git clone <repository> /tmp/ci/regenslicer && cd /tmp/ci/regenslicer && HOME=$(mktemp -d) CI=true bash .ci/run
+
+| Step | Wall time |
+|---|---|
+| .ci/run, whole (pip install, tool checks, make check, pending list) | 2378 s |
+| spec check of signoff/regenslicer.toml, model bench included | 1852 s |
+| faults check of signoff/regenslicer.toml (two circuit faults, built with make layout) | 247 s |
+| signoff/top_level.toml, whole (DRC, LVS, extraction, ripple rows, layout fault) | about 150 s |
+
+It exited 0. pytest passed 82 tests. The configurations of the five drawn blocks and of the top level
+each ended SIGNOFF PASS. `signoff run signoff/regenslicer.toml` ended SIGNOFF OPEN, with the lock check
+passed, 24 of 33 spec items passed, both circuit faults caught, and the same nine spec rows open as on
+752e8d5, each in signoff/pending. Every deck that instantiates regenslicer simulated the flat extraction
+of the whole macro. The run is over the 30 minutes that CI aims at, with the machine shared: the new
+rf_input bench added about 775 s of simulation over its ten runs, and the pattern and notch benches
+took 4545 s and 3640 s of simulation in all. A run with nothing beside it is recorded below when made.
+
+## Earlier runs
+
 The whole of CI on commit 752e8d5 in a clean clone with an empty HOME and a copy of shared/ beside it,
 on this machine's 8 cores, on 2026-12-24, with no other simulation running:
 
@@ -18,7 +41,6 @@ signoff/pending. The commit changed documents only, and `make datasheet` from th
 the same figures as the run of 6c03199 into the README's results table and the datasheet's tables; only
 the run's name changed.
 
-## Earlier runs
 
 The whole of CI on commit 6c03199 in a clean clone with an empty HOME and a copy of shared/ beside it,
 on this machine's 8 cores, on 2026-12-24, with no other simulation running:
