@@ -525,3 +525,13 @@ The first results table written from a run on the drawn top level named the five
 Netlist column of every row, because the generator listed every cell with a layout key. The rows whose
 benches instantiate regenslicer now read "whole macro extracted", found from the benches' decks, and the
 block benches read "blocks extracted alone".
+
+Preset of avg at the slow crossing with low passives
+----------------------------------------------------
+
+At the crossing of slow transistors with low resistance and capacitance (1.62 V, 0 C), the pattern bench
+at 0.5 V peak and 30% depth on the whole extracted macro gave no figure. The operating point that
+presets avg failed every stepping method with KLU and with the default solver, and left avg at 491 mV over
+an env of 134 mV, so the bench refused the preset. A third try with 100 gmin and source steps left avg at
+1.76 V. The crossing is listed in runs/crossings.md and is not mended. The 3 us notch at 0.7 V peak and
+100% depth at the same crossing gave one pulse of 3.57 us.

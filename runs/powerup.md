@@ -75,3 +75,16 @@ The model's upward rate of the average causes that lead. The rates below are str
 The model's follower law holds its small-signal time constant and its rates on a 0.2 V step up and down from the idle level. At ss_cold the power-up's error stays below 140 mV and the average runs at 20 to 150 mV, well below that step, and there the law is 16 to 38% fast, against 6 to 19% at tt. In the filter alone, the rate at a given error also depends on how long the follower has been slewing. At tt and 48 mV of error it rose at 0.16 mV/us 100 us after a fresh 70 mV step, against 0.19 mV/us at 46 mV after 420 us of slewing from zero. A law of the error alone cannot hold both. Fitting its upward rate to the power-up step from 15 to 40 us instead moved the model's first recovered notch 100 us late at tt on the notches from 50 us and at ss_cold on those from 100 us, so no change to the model is proposed here.
 
 Neither the datasheet (section Model) nor the model's docstrings give an error for acquisition_us. The model's stated agreement is model_agreement, at most 0.3 us on the pulse of a lone 3 us notch with the average preset, and acquisition_us itself is resolved to one 16 us bit. On this stimulus the model and the transistors recover at the same notch on both grids and at both corners, so they agree within 50 us, with the model the earlier. The model's acquisition_us should therefore be read as up to 50 us early, most likely at the slow corner, where its average rises faster than the transistors'.
+
+## On the whole extracted macro
+
+The transistor half of `make powerup` was run again on commit f5bb5e3, where every deck that instantiates regenslicer simulates the flat extraction of the whole drawn macro, with the coupling between the blocks' wires in place of the estimated loads:
+
+    signoff sim signoff/regenslicer.toml powerup --corner tt,ss_cold --at amp=0.5 --at depth=0.3 -j 2 --out build/powerup
+
+| Corner | Notches | Transistors, first recovered notch (us) | env at the end (mV) | avg at the end (mV) | Pulses outside a notch |
+|---|---|---|---|---|---|
+| tt | from 100 us | 500 | 276.7 | 271.0 | 0 |
+| ss_cold | from 100 us | 500 | 157.5 | 151.1 | 0 |
+
+Both corners recover their first notch at 500 us, as with the estimated loads, and give one pulse for each of the seven notches from there on. The model's half of that `make powerup` run did not run: the working tree had gained the load modulator's benches under it, and its tank run stopped on a subcircuit that the committed configuration does not list. It was not repeated. The model's acquisition_us from the CI run of f5bb5e3 is 448 us at tt and 528 us at ss_cold, the same as on 9dc7e1c, because the model takes its parameters from the block runs, which the top level does not change.
