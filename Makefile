@@ -10,7 +10,7 @@ BLOCKS := $(filter-out draw regenslicer,$(patsubst layout/%.tcl,%,$(wildcard lay
 DRAWN := $(BLOCKS) regenslicer
 JOBS ?= 2
 
-.PHONY: all pattern requirements check test layout layout-png signoff sim cases long-average powerup crossings datasheet clean
+.PHONY: all pattern requirements check test layout layout-png flow signoff sim cases long-average powerup crossings datasheet clean
 
 all: pattern
 
@@ -21,7 +21,7 @@ pattern: requirements layout
 	$(PYTHON) -m regenslicer.plot build/signoff/regenslicer.sim.pattern/spec/pattern build/pattern_tt.png
 
 # every check: the product code's tests, the drawn blocks, then the whole sign-off of each configuration
-check: test layout signoff
+check: test layout flow signoff
 
 requirements:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -41,6 +41,11 @@ layout:
 	    test -s build/layout/$$block.mag || { tail -20 build/layout/$$block.log; exit 1; }; \
 	done
 
+# the load modulator's logic through the kit's stock OpenROAD flow into build/flow, with its routed
+# netlist typed out on the kit's SPICE cells and compiled for Icarus
+flow:
+	sh flow/run.sh
+
 # a plot of each drawn block for the documents
 layout-png: layout
 	@for block in $(DRAWN); do \
@@ -50,7 +55,7 @@ layout-png: layout
 	done
 
 # every configuration is run whatever another one gives, and the target fails at the end if any failed
-signoff: layout
+signoff: layout flow
 	@failed=""; \
 	for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || failed="$$failed $$config"; done; \
 	if [ -n "$$failed" ]; then echo "signoff failed on:$$failed"; exit 1; fi

@@ -364,3 +364,85 @@ runs) add the same kit diodes, sized from the drawn wells (5.8 um2 and 9.8 um of
 env_sel and avg.
 
 .. image:: comparator_layout.png
+
+Load modulator
+--------------
+
+load_modulator answers the reader by BPSK load modulation on the 847.5 kHz subcarrier. It shares rf, vdd
+and vss with regenslicer and is placed against regenslicer's west edge. It is simulated on its schematics
+beside the whole extracted receiver, with its logic as the netlist routed by the kit's stock OpenROAD flow,
+and it is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf
+     - inout
+     - coil node, shared with regenslicer
+   * - tx_en
+     - input
+     - transmit enable, 1.8 V logic; low holds the logic in reset and the clock slicer off
+   * - tx_data
+     - input
+     - bit to send, 1 for the reference phase
+   * - bit_clock
+     - output
+     - the carrier divided by 128, low in reset, rising at the start of every bit
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, and ground
+
+While tx_en is high, the clock slicer turns rf into a 1.8 V clock. rf is coupled through a 0.21 pF MIM
+capacitor into a current-limited inverter whose input a res_high_po divider of 2 MOhm a side holds at
+mid-supply, and a second inverter restores the edges. Two synchroniser stages release the logic's reset
+on the clock, so the first subcarrier period is whole. A 7-bit counter of carrier periods gives the
+subcarrier (its bit 3) and the bit period (128 carrier periods, 9.44 us). The load switch is a 0.98 pF
+MIM capacitor with rf on its bottom plate, switched at its top plate by an nfet_01v8 to vss, so no
+junction sits on rf. It is on while mod is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Value
+   * - first bit, from the first clock edge after tx_en rises
+     - starts two carrier periods later, with bit_clock rising
+   * - bit period
+     - 128 carrier periods (9.44 us); bit_clock high for the first 64
+   * - tx_data sampled
+     - on the clock edge where bit_clock rises; the controller changes it on bit_clock's falling edge
+   * - mod in a bit of 1
+     - low for 8 carrier periods, then high for 8, eight times
+   * - mod in a bit of 0
+     - the same, inverted; a change of phase falls on a subcarrier edge, so no level is shorter than 8
+       periods
+
+With tx_en low, the divider, the inverter's header and footer and the logic carry no current, clk and
+mod are held low and the switch is off, so rf sees the coupling capacitor and the switch's 3 fF.
+
+.. include:: load_modulator.rst
+
+The answer of the uplink bench below is decoded from the carrier source's current as a reader would: the
+current is mixed to baseband at 13.56 MHz, the first two bits (both 1) give the modulation's axis and the
+reference phase, and each bit is correlated with a square subcarrier of that phase. A bit whose swing
+along the axis is under 5% of the unmodulated current counts as missing. The logic runs in Icarus through
+d_cosim on its routed netlist, with the kit's buf_2 on transistors between it and the switch, because the
+routed netlist on the kit's SPICE cells costs 17 to 23 s a simulated microsecond (the design notes, Logic
+in the transient). The power of the uplink bench is that of the slicer, the divider, the two buffers
+and the switch, since Icarus simulates no power, and the project's row tx_power is open in
+signoff/pending.
+
+.. include:: modulation.rst
+
+The model's indices come from the tank's equations with C_mod from the kit's MIM model at the corner's
+passives, in series with the switch's 200 Ohm, and with the tank tuned for 0.15 pF of macro load as in the
+benches. The source-current index scales with C_mod, and the lowest is at ff_hot, whose low capacitance
+takes C_mod down to 0.87 pF.
+
+.. image:: uplink.png
+
+The uplink at tt and 0.5 V peak: rf, the switch's gate, and the current along the modulation axis as a
+share of the unmodulated current, with the sent and the decoded bit of each bit period.

@@ -535,3 +535,42 @@ presets avg failed every stepping method with KLU and with the default solver, a
 an env of 134 mV, so the bench refused the preset. A third try with 100 gmin and source steps left avg at
 1.76 V. The crossing is listed in runs/crossings.md and is not mended. The 3 us notch at 0.7 V peak and
 100% depth at the same crossing gave one pulse of 3.57 us.
+
+Clock slicer: trip point and idle leakage
+-----------------------------------------
+
+With a standard-threshold input pfet the current-limited inverter tripped 0.2 V below mid-supply, away
+from the divider's bias, so the input pfet is a pfet_01v8_lvt and all four stacked devices are 0.42 by
+1 um, which keeps the trip within 0.11 V of mid-supply at the five corners. At 0.15 um the output pfet
+leaked 20 nA at ff_hot with clk held low, and the upper divider switch about 2 nA, so both are 0.35 um
+long. With tx_en low the inverter's input floated near vdd, and the carrier at the divider's end then
+pumped about 1 nA into vdd through the upper switch. An nfet now pulls the divider's upper end to vss
+while tx_en is low, so the input rests at 0 V and the divider still carries no current.
+
+Logic through the stock flow
+----------------------------
+
+The platform's metal-5 straps do not fit a 30 um core (PDN-0185), so the logic has its own grid of
+metal-1 rails and metal-4 stripes. The clock uncertainty of 0.5 ns applied to hold made the flow insert
+18 hold buffers, and the hold uncertainty is now 0.05 ns, with none inserted. The port buffers came out
+as clkdlybuf4s15 delay cells, and BUFFER_PORTS_ARGS now asks for buf_2. The router leaves its DRC and
+antenna reports empty when clean, so the flow bench requires both files and takes the counts from the
+router's log, failing where either is missing.
+
+Logic in the transient
+----------------------
+
+The routed logic typed out on the kit's SPICE cells (619 transistors) costs 17 to 23 s a simulated
+microsecond on one core, so a 100 us answer takes over 30 minutes and ten of them cannot run in CI. At
+reltol = 1e-3 the cells ran 3.3 times faster but miscounted, so the benches keep 1e-4. The logic
+therefore runs in Icarus through d_cosim on the same routed netlist, with the kit's buf_2 on transistors
+between it and the switch, at 0.04 s a microsecond. An adc_bridge with two thresholds passed x to
+Icarus, and a clk edge through x counted twice, so the bridge has one threshold at mid-supply. Icarus'
+image runs one analysis per ngspice process ("This VVP simulation has already run"), and every receiver
+deck runs three (the pre-run, the operating point of the preset and the main run), so the uplink bench is
+a command that runs its preset and its answer as two decks. Holding the transistor netlist idle beside the
+receiver in every receiver deck instead made the idle bench take 368 s against 107 s, so the receiver's
+own benches do not carry load_modulator yet. With 100 ns edges on the controller's tx_en, the uplink at
+fs_hot stopped inside tx_en's fall on a time reversal in Icarus' shim, because ngspice rejected a step
+that Icarus had already taken. The controller's edges are now 1 ns, as a logic gate gives, and every
+corner completes.

@@ -2,13 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reworking concrete cases through it (headroom, range,
-stability and start-up at the worst corner, the benches' sequences and their CPU time) and recomputing its
-budgets. A second review of the plan added the cases S1 and S2. A third review, of the first circuit run at
-the kit's skews, added the cases C1 to C7. A fourth, of the plan for drawing the other four blocks and the
-top level, added the cases D1 to D4. Runs of the drawn blocks outside their own rows added E1 and E2. The
-review of the plan for the load modulator added M1 to M5, whose runs come with the load modulator
-and are not built yet. The table keeps each failing case, its severity, the fix, and the test or run that
-covers it.
+stability and start-up at the worst corner, the benches' sequences and their CPU time) and recomputing
+its budgets. A second review of the plan added the cases S1 and S2. A third review, of the first circuit
+run at the kit's skews, added the cases C1 to C7. A fourth, of the plan for drawing the other four blocks
+and the top level, added the cases D1 to D4. Runs of the drawn blocks outside their own rows added E1 and
+E2. The review of the plan for the load modulator added M1 to M5. The table keeps each failing case, its
+severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -215,30 +214,33 @@ covers it.
      - The load modulator's main function, start-up, logic bench and slack are rows of the specification,
        and its budgets become project rows (modulation index, rf index, transmit power, duty cycle, the
        receiver after an answer), with a missing bit counted below 5% of the source current.
-     - not run: the load modulator is not built yet (signoff/pending)
+     - modulation bench (mod_index, rf_index) and uplink bench (uplink, after_answer, clock_duty) at the
+       five corners and both coil levels; tests/test_uplink.py decodes a weak record
+       as missing bits. tx_power is not built (signoff/pending)
    * - M2
      - A modulator added to regenslicer's schematic would not match the receiver's drawn layout, and
        dropping the layout key would take every binding row off the extracted receiver.
      - serious
      - load_modulator is a second hard macro sharing rf, vdd and vss, and benches of the answer instantiate
        both tops.
-     - not run: the load modulator is not built yet
+     - uplink bench, both macros on one rf with the receiver extracted. The receiver's own rows do not
+       yet carry load_modulator beside them (signoff/pending)
    * - M3
      - A phase register loaded at count 0 leaves a one-period sliver in mod on a change of tx_data.
      - moderate
      - The phase register loads on the edge where the count wraps from 127 to 0, and the logic bench fails
        on any mod level shorter than eight carrier periods.
-     - not run: the load modulator's logic is not written yet
+     - logic bench, and the planted fault tests/faults/phase_loaded_at_zero.patch, caught by logic_bench
    * - M4
      - bit_clock taken from the counter sits high through reset, so the first bit has no rising edge.
      - minor
      - bit_clock is registered, low in reset and high for the first half of each bit period.
-     - not run: the load modulator's logic is not written yet
+     - logic bench and its reset test (logic_bench, logic_reset)
    * - M5
      - A clock slicer biased by a pseudo-resistor drifts while tx_en is low and takes milliseconds to
        recover, so no clock would come within 2 us of tx_en.
      - serious
      - The slicer's input is biased near mid-supply by a res_high_po divider of about 2 MOhm a side,
        switched by tx_en.
-     - not run: the clock slicer is not built yet
+     - clock_start and clock_duty on the uplink bench at the five corners and both coil levels
 

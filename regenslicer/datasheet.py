@@ -325,6 +325,79 @@ def plot_model_notch(runs, path):
     finish(figure, path)
 
 
+PASSIVES = {"tt": "typical", "ss_cold": "high", "ff_hot": "low", "fs_cold": "typical", "fs_hot": "typical"}
+
+
+UPLINK_FIGURES = ["bit_errors", "weakest_swing_pct", "clock_start_us", "clock_duty_pct", "modulator_power_uw",
+                  "after_answer_errors", "dout_pulses_during_answer"]
+
+
+def uplink_table(run):
+    """The uplink bench's figures at each corner and coil level, from its command logs."""
+    rows = []
+    for corner in CORNERS:
+        for amp in ("0.5", "0.7"):
+            log = run / "spec" / "uplink" / f"{corner}_amp_{amp}" / "command.log"
+            if not log.is_file():
+                raise RecordError(f"{log}: no uplink run at {corner}, {amp} V")
+            printed = {}
+            for line in log.read_text().splitlines():
+                parts = [part.strip() for part in line.split("=")]
+                if len(parts) == 2 and parts[0] in UPLINK_FIGURES:
+                    printed[parts[0]] = parts[1]
+            missing = [name for name in UPLINK_FIGURES if name not in printed]
+            if missing:
+                raise RecordError(f"{log}: no {', '.join(missing)}")
+            rows.append([corner, f"{amp} V", *(number(printed[name]) for name in UPLINK_FIGURES)])
+    return rows
+
+
+def modulation_table(table):
+    """Both modulation indices of each corner, the model's from the tank's equations beside the transistors'."""
+    rows = []
+    for corner in CORNERS:
+        c_mod = model.mim_capacitance(model.C_MOD_SIDE, model.C_MOD_SIDE, PASSIVES[corner])
+        index, rf_index = model.modulation_indices(c_mod)
+        cells = []
+        for name in ("mod_index", "rf_index"):
+            found = {entry["where"].split("amp=")[1].split()[0]: entry["value"] for entry in table
+                     if entry["row"] == name and entry["where"].split()[0] == corner and entry["value"]}
+            if set(found) != {"0.5", "0.7"}:
+                raise RecordError(f"the run holds no {name} at {corner} for both coil levels")
+            cells.append(f"{number(found['0.5'])} / {number(found['0.7'])}")
+        rows.append([corner, PASSIVES[corner], f"{c_mod * 1e12:.3f}", f"{index:.2f}", cells[0], f"{rf_index:.3f}",
+                     cells[1]])
+    return rows
+
+
+def plot_uplink(run, path):
+    """rf, the switch's gate and the decoded baseband against the sent bits, uplink bench at tt and 0.5 V."""
+    from . import uplink, uplink_bench
+    folder = run / "spec" / "uplink" / "tt_amp_0.5"
+    data = read(folder / "uplink.dat", uplink_bench.RECORD)
+    vdd = 1.8
+    time = np.asarray(data["time"])
+    enabled, _ = uplink.clock_start(time, data["clk"], data["tx_en"], vdd)
+    start = next(when for when in uplink.crossings(data["time"], data["bit_clock"], vdd / 2, +1) if when > enabled)
+    result = uplink.decode(time, data["source_current"], uplink_bench.SENT, start, enabled - 0.1e-6,
+                           quiet_start=enabled - 3e-6)
+    bit_time = uplink.BIT_PERIODS / uplink.CARRIER
+    plt = pyplot()
+    figure, axes = plt.subplots(3, 1, figsize=(7.5, 5.0), sharex=True)
+    micro = time * 1e6
+    axes[0].plot(micro, data["rf"], linewidth=0.2, color="tab:blue")
+    axes[0].set(ylabel="rf (V)")
+    axes[1].plot(micro, data["mod_gate"], linewidth=0.4, color="tab:green")
+    axes[1].set(ylabel="switch gate (V)")
+    axes[2].plot(result["grid"] * 1e6, 100 * result["baseband"], linewidth=0.4, color="black")
+    for index, (sent, got) in enumerate(zip(uplink_bench.SENT, result["read"])):
+        left = (start + index * bit_time) * 1e6
+        axes[2].axvline(left, color="grey", linewidth=0.5)
+        axes[2].text(left + 0.5 * bit_time * 1e6, 0, f"{sent}/{got}", ha="center", fontsize=7, color="tab:red")
+    axes[2].set(ylabel="baseband (%)", xlabel="time (us)", xlim=(enabled * 1e6 - 2, (start + 8 * bit_time) * 1e6))
+    finish(figure, path, "uplink at tt, 0.5 V: sent/decoded bits, current along the modulation axis")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m regenslicer.datasheet", description=__doc__)
     parser.add_argument("run", help="the run's folder, build/signoff/regenslicer")
@@ -349,10 +422,17 @@ def main(argv=None):
         table = values(run)
         (root / "doc" / "short_notch.rst").write_text(
             note + rst_table(short_notch_table(table, runs), ["Corner"] + [f"{amp:g} V, {depth:.0%}" for amp, depth in SHORT_CASES]))
+        (root / "doc" / "load_modulator.rst").write_text(note + rst_table(uplink_table(run), [
+            "Corner", "Coil", "bit errors", "weakest bit's swing (%)", "clock start (us)", "clock duty (%)",
+            "power, no logic (uW)", "errors after the answer", "dout pulses in the answer"]))
+        (root / "doc" / "modulation.rst").write_text(note + rst_table(modulation_table(table), [
+            "Corner", "Passives", "C_mod (pF)", "mod_index, model (%)", "mod_index, 0.5 / 0.7 V (%)",
+            "rf_index, model (%)", "rf_index, 0.5 / 0.7 V (%)"]))
         plot_trips(table, root / "doc" / "trips.png")
         plot_pulse_widths(root, run, root / "doc" / "pulse_width.png")
         plot_envelope(runs, root / "doc" / "envelope.png")
         plot_model_notch(runs, root / "doc" / "model_notch.png")
+        plot_uplink(run, root / "doc" / "uplink.png")
         if plot.main([str(run / "spec" / "pattern" / "tt_amp_0.5_depth_0.3"), str(root / "doc" / "pattern_tt.png")]):
             return 1
     except (RecordError, OSError, KeyError, model.ParameterError) as error:

@@ -543,3 +543,41 @@ def drift_errors(macro, amp, depth, rate, swing=0.05, width=3e-6, period=16e-6):
     peak = np.interp(time, [0, 20e-6, 20e-6 + leg, 20e-6 + 2 * leg], [amp, amp, other, amp])
     _, _, out = macro.run(time, peak * modulation)
     return bit_errors(time, modulation, out), bits
+
+
+# load modulation
+
+def source_impedance_loads(c_tank, c_load, inductance, coil_resistance):
+    """Impedance of the tank at rf, the coil in parallel with the tank capacitor and the macros' load."""
+    def impedance(omega, switched=0.0):
+        admittance = 1 / (1j * omega * inductance + coil_resistance) + 1j * omega * (c_tank + c_load) + switched
+        return 1 / admittance
+    return impedance
+
+
+def modulation_indices(c_mod, switch_resistance=200.0, c_load=0.38e-12, c_tuned=0.15e-12, frequency=13.56e6,
+                       inductance=1.5e-6, coil_resistance=6.4, source_resistance=1e3):
+    """(source-current index, rf amplitude index), in percent, of C_mod switched on against off.
+
+    The tank is tuned for c_tuned of macro load, as in the benches, and carries c_load of it in fact. The
+    switch puts C_mod in series with its on resistance across the tank.
+    """
+    omega = 2 * np.pi * frequency
+    c_tank = 1 / (omega ** 2 * inductance) - c_tuned
+    tank = source_impedance_loads(c_tank, c_load, inductance, coil_resistance)
+    switched = 1 / (switch_resistance + 1 / (1j * omega * c_mod))
+    off, on = tank(omega), tank(omega, switched)
+    current_off, current_on = 1 / (source_resistance + off), 1 / (source_resistance + on)
+    rf_off, rf_on = abs(off * current_off), abs(on * current_on)
+    return (100 * abs(current_on - current_off) / abs(current_off),
+            100 * abs(rf_on - rf_off) / (rf_on + rf_off))
+
+
+# the kit's cap_mim_m3_1: capacitance a um2 and the growth of each side, for typical, high and low passives
+MIM = {"typical": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
+C_MOD_SIDE = 22.0
+
+
+def mim_capacitance(width, length, passives="typical"):
+    per_area, growth = MIM[passives]
+    return per_area * (width + growth) * (length + growth)

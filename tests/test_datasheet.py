@@ -103,3 +103,26 @@ def test_rows_without_a_drawn_top_name_the_drawn_blocks(tmp_path):
     assert datasheet.whole_macro_benches(root) == set()
     assert datasheet.source({"name": "pulse_width", "figure": "notch.width_us"}, "comparator extracted") == \
         "comparator extracted"
+
+
+def test_modulation_table_pairs_the_model_with_each_corner():
+    table = [{"row": name, "where": f"{corner} amp={amp}", "value": value}
+             for corner in datasheet.CORNERS for amp in ("0.5", "0.7")
+             for name, value in (("mod_index", "15.2"), ("rf_index", "0.2"))]
+    rows = datasheet.modulation_table(table)
+    assert [row[0] for row in rows] == datasheet.CORNERS
+    low = next(row for row in rows if row[0] == "ff_hot")
+    high = next(row for row in rows if row[0] == "ss_cold")
+    assert float(low[3]) < float(high[3])
+    assert low[4] == "15.2 / 15.2"
+
+
+def test_modulation_table_refuses_a_missing_coil_level():
+    table = [{"row": "mod_index", "where": "tt amp=0.5", "value": "15.2"}]
+    with pytest.raises(RecordError, match="mod_index at tt"):
+        datasheet.modulation_table(table)
+
+
+def test_uplink_table_refuses_a_missing_run(tmp_path):
+    with pytest.raises(RecordError, match="no uplink run"):
+        datasheet.uplink_table(tmp_path)

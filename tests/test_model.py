@@ -285,3 +285,22 @@ def test_extracted_top_is_told_by_the_netlist(tmp_path, monkeypatch):
     assert not model_bench.extracted_top(setting)
     setting.netlist.write_text(".SUBCKT regenslicer rf dout test tin tavg vdd vss\n.ends\n")
     assert model_bench.extracted_top(setting)
+
+
+def test_modulation_index_follows_c_mod():
+    small, _ = model.modulation_indices(0.5e-12, switch_resistance=0)
+    large, rf = model.modulation_indices(1e-12, switch_resistance=0)
+    # by hand, 1 pF against the 92 pF tank turns the source current by about 15.6%, and 0.5 pF by 7.8%
+    assert large == pytest.approx(15.6, rel=0.05)
+    assert small == pytest.approx(7.8, rel=0.05)
+    assert rf < 1
+
+
+def test_modulation_index_vanishes_without_c_mod():
+    index, rf = model.modulation_indices(1e-18)
+    assert index < 1e-3 and rf < 1e-3
+
+
+def test_mim_capacitance_of_the_load_switch():
+    assert model.mim_capacitance(22, 22) == pytest.approx(0.981e-12, rel=0.002)
+    assert model.mim_capacitance(22, 22, "low") < model.mim_capacitance(22, 22) < model.mim_capacitance(22, 22, "high")

@@ -39,6 +39,38 @@ and ramp the comparator input.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground and substrate |
 
+## load_modulator
+
+load_modulator is the companion macro that answers the reader. It shares rf, vdd and vss with
+regenslicer and sits against regenslicer's west edge. While tx_en is high, its clock slicer recovers the
+carrier as a 1.8 V clock, its logic divides the clock by 16 into the 847.5 kHz subcarrier and inverts the
+subcarrier's phase for a 0 bit, and its load switch loads rf with a MIM capacitor on each high half of
+the subcarrier. Each bit lasts 128 carrier periods (9.44 us). With tx_en low, the logic is held in reset,
+the slicer draws no current and the switch is off.
+
+```
+ rf --+--> clock_slicer --clk--> bpsk_modulator (logic) --mod--> load_switch --> rf
+      |        ^ tx_en             ^ tx_en  ^ tx_data  |
+      |                                                +--> bit_clock
+      +--> regenslicer (receiver)
+```
+
+The clock slicer couples rf through a 0.21 pF MIM capacitor into a current-limited inverter biased at
+mid-supply by a res_high_po divider of 2 MOhm a side, which tx_en switches. The load switch is a
+0.98 pF MIM capacitor with rf on its bottom plate, switched at its top plate by an nfet_01v8 to vss, so no
+junction sits on rf. The logic (logic/bpsk_modulator.sv) goes through the kit's stock OpenROAD flow at
+sky130hd by flow/run.sh into 46 cells. load_modulator is simulated on its schematics beside the extracted
+receiver and is not drawn yet.
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf | inout | coil node, shared with regenslicer |
+| tx_en | input | transmit enable, 1.8 V logic; low holds the logic in reset and the clock slicer off |
+| tx_data | input | bit to send, sampled at the start of each bit period; 1 is the reference phase |
+| bit_clock | output | the carrier divided by 128 (105.9 kHz), low in reset, rising at the start of every bit; tx_data changes on its falling edge |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground and substrate |
+
 ## Results
 
 The table below comes from the CI run of `.ci/run` on commit f5bb5e3 in a clean clone with an empty HOME, on
@@ -143,8 +175,9 @@ The plot above is the pattern bench at tt, 0.5 V peak and 30% depth, from the sa
 
 ## Getting started
 
-The project needs ngspice, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and `signoff`, the
-sign-off command of this machine. On a fresh clone, two commands do the main jobs, and each installs the
+The project needs ngspice (with its XSPICE code models and Icarus shim for d_cosim), Magic, netgen,
+KLayout, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow at FLOW_HOME, the sky130A kit under
+PDK_ROOT, and `signoff`, the sign-off command of this machine. On a fresh clone, two commands do the main jobs, and each installs the
 Python packages of requirements.txt first:
 
 ```
@@ -159,7 +192,7 @@ build/pattern_tt.png. It took 2 min 40 s on a fresh clone with an empty HOME.
 
 `bash .ci/run` installs the Python packages, checks that the tools are on PATH and runs `make check`,
 which is the test command: pytest on the product code, the drawn blocks built from their Magic scripts,
-then `signoff run` on every configuration in signoff/, each run whatever another one gives. It took
+the load modulator's logic through the OpenROAD flow, then `signoff run` on every configuration in signoff/, each run whatever another one gives. It took
 40 minutes on 8 cores on commit f5bb5e3, with three other simulations sharing the machine
 (runs/ci.md). The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `.ci/run` prints
@@ -170,8 +203,9 @@ at its end.
 | Target | Runs |
 |---|---|
 | make pattern | installs the Python packages of requirements.txt, then the pattern bench at tt, 0.5 V peak and 30% depth, printing the sent and recovered bits and writing build/pattern_tt.png |
-| make check | pytest, the layouts, then `signoff run` on every configuration in signoff/, each whatever another gives; it fails at the end if any failed |
+| make check | pytest, the layouts, the logic's flow, then `signoff run` on every configuration in signoff/, each whatever another gives; it fails at the end if any failed |
 | make layout | builds each drawn block from its script in layout/ into build/layout (the .mag and GDS are never committed) |
+| make flow | the load modulator's logic through the kit's stock OpenROAD flow at sky130hd into build/flow (flow/run.sh), with its routed netlist typed out on the kit's SPICE cells and compiled for Icarus through d_cosim; about 90 s |
 | make layout-png | the layout plots in doc/, such as doc/comparator_layout.png |
 | make sim BENCH=ramp CORNER=ss_cold AT="vavg=0.4" | one bench at one corner, with any bench parameters |
 | make cases | regenerates the synthetic records in tests/cases/ from tests/cases/make_cases.py |
