@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 6ad588b.
 
 .. list-table::
    :header-rows: 1
@@ -146,73 +146,73 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
    * - uplink_tt
      - at most 0
      -  
+     - 0
      -  
      -  
      -  
      -  
-     -  
-     - none
-     - not measured
+     - receiver extracted, load modulator on schematics, logic in Icarus
+     - met on the schematic
    * - uplink
      - at most 0
      -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     - none
-     - not measured
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - receiver extracted, load modulator on schematics, logic in Icarus
+     - met on the schematic
    * - clock_start
      - at most 2
      - us
-     -  
-     -  
-     -  
-     -  
-     -  
-     - none
-     - not measured
+     - 0.1747 to 0.2486
+     - 0.1773 to 0.2532
+     - 0.1056 to 0.1767
+     - 0.177 to 0.2527
+     - 0.1778 to 0.2542
+     - receiver extracted, load modulator on schematics, logic in Icarus
+     - met on the schematic
    * - logic_bench
      - at most 0
      -  
+     - 0
      -  
      -  
      -  
      -  
-     -  
-     - none
-     - not measured
+     - RTL in Icarus
+     - met
    * - logic_reset
      - at most 0
      -  
+     - 0
      -  
      -  
      -  
      -  
-     -  
-     - none
-     - not measured
+     - RTL in Icarus
+     - met
    * - flow_slack
      - at least 0
      - ns
+     - 0.161
      -  
      -  
      -  
      -  
-     -  
-     - none
-     - not measured
+     - routed logic
+     - met
    * - flow_violations
      - at most 0
      -  
+     - 0
      -  
      -  
      -  
      -  
-     -  
-     - none
-     - not measured
+     - routed logic
+     - met
    * - carrier_weak
      - 490 to 510
      - mV
@@ -363,6 +363,46 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
      -  
      - whole macro extracted
      - missed on the schematic
+   * - mod_index
+     - at least 10
+     - %
+     - 15.13 to 15.14
+     - 16.98 to 17
+     - 13.37
+     - 15.12 to 15.13
+     - 15.11 to 15.12
+     - receiver extracted, load switch and slicer on schematics
+     - met on the schematic
+   * - rf_index
+     - at most 2
+     - %
+     - 0.2051 to 0.2053
+     - 0.2608 to 0.2613
+     - 0.1628 to 0.1629
+     - 0.211 to 0.2116
+     - 0.2225 to 0.2227
+     - receiver extracted, load switch and slicer on schematics
+     - met on the schematic
+   * - after_answer
+     - at most 0
+     -  
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - receiver extracted, load modulator on schematics, logic in Icarus
+     - met on the schematic
+   * - clock_duty
+     - 35 to 65
+     - %
+     - 53.84 to 55.47
+     - 54.42 to 55.58
+     - 54.36 to 56.31
+     - 47.38 to 48.31
+     - 46.55 to 47.67
+     - receiver extracted, load modulator on schematics, logic in Icarus
+     - met on the schematic
    * - rf_input_capacitance (stretch)
      - at most 2000
      - fF

@@ -79,7 +79,7 @@ RF input
 The coil's tank must be tuned with the macro's own input in place. rf_input drives rf from a stiff sine
 at 13.56 MHz on the whole macro extracted, and takes the pin's admittance from the fundamental of its
 current over the last 40 carrier cycles of 30 us. The input is a capacitance of 0.15 to 0.18 pF in
-parallel with a resistance of 2 to 6 MOhm, which carries the rectifier's loss. The figures below are from the CI run of f5bb5e3.
+parallel with a resistance of 2 to 6 MOhm, which carries the rectifier's loss. The figures below are from the CI run of 6ad588b.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,8 @@ The block benches (envelope, averager, follower and comparator) run each block's
 estimated loads on its ports, and are marked "blocks extracted alone". signoff labels a status "on the
 schematic" where the bench also holds the kit's flip-flop as the output load, which is simulated from its
 SPICE netlist. Model rows come from the Python model, whose parameters are taken from block runs at the
-same corner on the extracted blocks.
+same corner on the extracted blocks. The load modulator's rows name their netlists in the same column:
+its blocks run on their schematics beside the whole extracted receiver.
 
 .. include:: characteristics.rst
 
@@ -163,9 +164,8 @@ blocks extracted alone), while the specification's random_offset
 row holds with a largest sample of 8.5 mV. The low-threshold latch that the lone 2 us notch needs raised
 the sigma from 4.25 mV, and larger standard-threshold latches met the budget but slowed the comparator too
 much for the pattern at the cold corners (the design notes, Random offset of the folded comparator and
-Lone 2 us notch at the low end of the coil range). Both rows stay open in signoff/pending, as do the
-load modulator's rows (uplink_tt, uplink, clock_start, logic_bench, logic_reset, flow_slack and
-flow_violations), because the load modulator is not built yet.
+Lone 2 us notch at the low end of the coil range). Both rows stay open in signoff/pending. The load
+modulator's rows are under Load modulator below.
 
 Normal operation
 ----------------
@@ -290,7 +290,7 @@ counts bit errors while the rf peak moves by 50 mV and back at 80% of that limit
 A coupling that falls faster than drift_limit_v_per_ms (0.03 to 0.06 V/ms of rf peak) leaves the average
 above env by more than the falling trip, and dout then goes high with no notch sent until the average
 catches up. A rising coupling is slewed eight times faster, but for small errors the average lags
-a rising env by its time constant times env's rate. In the CI run of f5bb5e3 every corner and coil level
+a rising env by its time constant times env's rate. In the CI run of 6ad588b every corner and coil level
 recovered every bit of its drift record. In the earlier CI run of 00d3afb, with only the comparator
 drawn, ss_cold at 0.5 V peak and 30% depth missed 15 of 237 notches on the rising leg, where that lag
 reached about 25 mV against an envelope of only 157 mV. A rising coupling near the drift limit therefore
@@ -424,6 +424,14 @@ With tx_en low, the divider, the inverter's header and footer and the logic carr
 mod are held low and the switch is off, so rf sees the coupling capacitor and the switch's 3 fF.
 
 .. include:: load_modulator.rst
+
+Every corner decodes all seven bits at both coil levels. Each bit's swing in the answer, 7.6 to 9.6% of
+the unmodulated current, is about 0.6 of the static index below, because the tank's time constant of
+about 0.47 us rounds the 1.18 us subcarrier, and it stays above the 5% at which a bit counts as missing.
+The clock is full swing 0.11 to 0.25 us after tx_en rises. While the tag answers, dout stays low, and
+the reader's next notch, 20 us after tx_en falls, gives exactly one pulse at every corner. The power
+column is that of the slicer, the divider, the two output buffers and the switch, 2.2 to 7.8 uW (3.8 uW
+at tt and 0.5 V peak); it leaves out the logic's own power.
 
 The answer of the uplink bench below is decoded from the carrier source's current as a reader would: the
 current is mixed to baseband at 13.56 MHz, the first two bits (both 1) give the modulation's axis and the

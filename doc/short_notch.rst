@@ -1,4 +1,4 @@
-Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 6ad588b.
 
 .. list-table::
    :header-rows: 1

@@ -101,9 +101,20 @@ def whole_macro_benches(root):
             if "deck" in bench and INSTANCE.search((root / bench["deck"]).read_text())}
 
 
+# benches of the load modulator, which is not drawn, beside the receiver
+LOAD_MODULATOR = {
+    "uplink": "receiver extracted, load modulator on schematics, logic in Icarus",
+    "modulation": "receiver extracted, load switch and slicer on schematics",
+    "logic": "RTL in Icarus",
+    "flow": "routed logic",
+}
+
+
 def source(row, netlist, whole=frozenset()):
     """Netlist of a row: the model, the whole macro extracted, or the transistor benches with the drawn blocks."""
     bench = row["figure"].split(".")[0]
+    if bench in LOAD_MODULATOR:
+        return LOAD_MODULATOR[bench]
     if bench == "model":
         return "model" if row["name"] == "model_ber" else "model against " + (
             "whole macro extracted" if whole else netlist)

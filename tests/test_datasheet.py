@@ -126,3 +126,9 @@ def test_modulation_table_refuses_a_missing_coil_level():
 def test_uplink_table_refuses_a_missing_run(tmp_path):
     with pytest.raises(RecordError, match="no uplink run"):
         datasheet.uplink_table(tmp_path)
+
+
+def test_load_modulator_rows_name_their_netlists():
+    assert datasheet.source({"name": "uplink", "figure": "uplink.bit_errors"}, "x", {"uplink"}).startswith(
+        "receiver extracted")
+    assert datasheet.source({"name": "logic_bench", "figure": "logic.failures"}, "x", set()) == "RTL in Icarus"

@@ -73,7 +73,7 @@ receiver and is not drawn yet.
 
 ## Results
 
-The table below comes from the CI run of `.ci/run` on commit f5bb5e3 in a clean clone with an empty HOME, on
+The table below comes from the CI run of `.ci/run` on commit 6ad588b in a clean clone with an empty HOME, on
 2026-12-25 (runs/ci.md). Every transistor row whose bench instantiates the macro is simulated on the flat
 extraction of the whole drawn macro (capacitance only), with the coupling between the blocks' wires, and
 is marked "whole macro extracted". The block benches (envelope, averager, follower and comparator) run
@@ -88,7 +88,7 @@ levels, depths or forced averages, a cell gives the least and the greatest figur
 the model's figures, is in the datasheet (doc/datasheet.rst).
 
 <!-- results table: written by python3 -m regenslicer.datasheet -->
-Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
+Written by python3 -m regenslicer.datasheet from the CI run of commit 6ad588b.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -105,13 +105,13 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
 | follower_margin | at least 60 | deg | 88.25 | 88.43 | 88.09 | 88.41 | 88.37 | blocks extracted alone | met |
 | model_ber (stretch) | at most 0.001 |  | 0 | 0 | 0 | 0 | 0 | model | met on the schematic (stretch) |
 | reference_current (stretch) | 60 to 160 | nA | 100.1 | 82.51 | 129.9 | 91.4 | 109 | whole macro extracted | met (stretch) |
-| uplink_tt | at most 0 |  |  |  |  |  |  | none | not measured |
-| uplink | at most 0 |  |  |  |  |  |  | none | not measured |
-| clock_start | at most 2 | us |  |  |  |  |  | none | not measured |
-| logic_bench | at most 0 |  |  |  |  |  |  | none | not measured |
-| logic_reset | at most 0 |  |  |  |  |  |  | none | not measured |
-| flow_slack | at least 0 | ns |  |  |  |  |  | none | not measured |
-| flow_violations | at most 0 |  |  |  |  |  |  | none | not measured |
+| uplink_tt | at most 0 |  | 0 |  |  |  |  | receiver extracted, load modulator on schematics, logic in Icarus | met on the schematic |
+| uplink | at most 0 |  | 0 | 0 | 0 | 0 | 0 | receiver extracted, load modulator on schematics, logic in Icarus | met on the schematic |
+| clock_start | at most 2 | us | 0.1747 to 0.2486 | 0.1773 to 0.2532 | 0.1056 to 0.1767 | 0.177 to 0.2527 | 0.1778 to 0.2542 | receiver extracted, load modulator on schematics, logic in Icarus | met on the schematic |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
+| flow_slack | at least 0 | ns | 0.161 |  |  |  |  | routed logic | met |
+| flow_violations | at most 0 |  | 0 |  |  |  |  | routed logic | met |
 | carrier_weak | 490 to 510 | mV | 500.5 | 500.5 | 500.5 | 500.4 | 500.5 | whole macro extracted | met on the schematic |
 | carrier_strong | 686 to 714 | mV | 700.7 | 700.8 | 700.7 | 700.6 | 700.7 | whole macro extracted | met on the schematic |
 | short_notch | exactly 1 |  | 1 | 1 | 1 | 1 | 1 | whole macro extracted | met on the schematic |
@@ -127,12 +127,16 @@ Written by python3 -m regenslicer.datasheet from the CI run of commit f5bb5e3.
 | comparator_skew | at most 0.3 | us | 0.04391 to 0.04852 | 0.06122 to 0.07053 | 0.01982 to 0.02202 | 0.04063 to 0.04429 | 0.01155 to 0.0147 | blocks extracted alone | met on the schematic |
 | comparator_headroom | at least 100 | mV | 404.1 to 428.7 | 506.7 to 528.9 | 271.3 to 301.4 | 310.9 to 334.2 | 176.4 to 205.8 | blocks extracted alone | met on the schematic |
 | offset_sigma | at most 4 | mV | 4.638 |  |  |  |  | whole macro extracted | missed on the schematic |
+| mod_index | at least 10 | % | 15.13 to 15.14 | 16.98 to 17 | 13.37 | 15.12 to 15.13 | 15.11 to 15.12 | receiver extracted, load switch and slicer on schematics | met on the schematic |
+| rf_index | at most 2 | % | 0.2051 to 0.2053 | 0.2608 to 0.2613 | 0.1628 to 0.1629 | 0.211 to 0.2116 | 0.2225 to 0.2227 | receiver extracted, load switch and slicer on schematics | met on the schematic |
+| after_answer | at most 0 |  | 0 | 0 | 0 | 0 | 0 | receiver extracted, load modulator on schematics, logic in Icarus | met on the schematic |
+| clock_duty | 35 to 65 | % | 53.84 to 55.47 | 54.42 to 55.58 | 54.36 to 56.31 | 47.38 to 48.31 | 46.55 to 47.67 | receiver extracted, load modulator on schematics, logic in Icarus | met on the schematic |
 | rf_input_capacitance (stretch) | at most 2000 | fF | 161.2 to 167.4 | 169.7 to 176.9 | 152.1 to 156.9 | 174.8 to 182.4 | 173.1 to 180.4 | whole macro extracted | met on the schematic (stretch) |
 | rf_parallel_resistance (stretch) | at least 0.075 | MOhm | 3.489 to 4.501 | 4.45 to 5.666 | 2.147 to 2.4 | 4.083 to 5.187 | 3.2 to 4.101 | whole macro extracted | met on the schematic (stretch) |
 <!-- end of results table -->
 
 The rows down to flow_violations are the locked rows (follower_margin is the stability row, and the rows
-from uplink_tt on belong to the load modulator, which is not built yet), and the rest are the project's
+from uplink_tt on belong to the load modulator), and the rest are the project's
 own rows from the design reviews. rf_input_capacitance and rf_parallel_resistance are the rf pin's
 loading at 13.56 MHz, which the coil's tank is tuned for (the datasheet's RF input section). The
 comparator switches in 0.59 to 1.16 us at 20 mV of overdrive (ff_hot to ss_cold), with both edges within
@@ -162,9 +166,23 @@ offset_sigma, the project's budget for the falling trip's random offset, is 4.64
 whole macro (5.22 mV with the blocks extracted alone). The low-threshold latch that the short notch needs
 raised it from 4.25 mV, and larger standard-threshold latches met it but made the comparator too slow for
 the pattern at the cold corners (runs/offset_sigma/). The specification's random_offset row holds, with a
-largest sample of 8.5 mV against 20 mV. The load
-modulator's locked rows (uplink_tt, uplink, clock_start, logic_bench, logic_reset, flow_slack and
-flow_violations) are open until the load modulator is built.
+largest sample of 8.5 mV against 20 mV.
+
+The load modulator answers with no bit error at every corner and both coil levels, decoded from the
+carrier source's current beside the whole extracted receiver (uplink_tt and uplink), and the reader's 3
+us notch 20 us after tx_en falls gives exactly one pulse and no other (after_answer). Its clock starts
+0.11 to 0.25 us after tx_en (clock_start) with a duty cycle of 46.6 to 56.3% (clock_duty), and dout stays
+low through every answer. The logic runs in Icarus through d_cosim in the uplink bench, because its
+routed netlist on the kit's SPICE cells costs 17 to 23 s a simulated microsecond (runs/uplink.md). Its
+Icarus bench against the model's reference sequence and its reset test find no failure and no unknown
+output (logic_bench, logic_reset), and the routed logic has 0.161 ns of worst slack (hold, fast corner,
+5% derate) and no routing or antenna violation (flow_slack, flow_violations). The planted logic fault,
+the phase register loaded one carrier period after the count wraps
+(tests/faults/phase_loaded_at_zero.patch), is caught by logic_bench. The source-current index is 13.4 to
+17.0% against the 10% floor and rf's amplitude index 0.16 to 0.26% (mod_index, rf_index), within 0.13
+percentage points of the model's figures from the tank's equations (0.02 for rf's index). Open items of
+the load modulator are in signoff/pending: the transmit power row, which needs the logic on transistors,
+the receiver's own rows with load_modulator idle beside it, the crossings of the uplink, and its layout.
 
 The open items, each with its reason, are in signoff/pending, which CI prints.
 
@@ -193,8 +211,8 @@ build/pattern_tt.png. It took 2 min 40 s on a fresh clone with an empty HOME.
 `bash .ci/run` installs the Python packages, checks that the tools are on PATH and runs `make check`,
 which is the test command: pytest on the product code, the drawn blocks built from their Magic scripts,
 the load modulator's logic through the OpenROAD flow, then `signoff run` on every configuration in signoff/, each run whatever another one gives. It took
-40 minutes on 8 cores on commit f5bb5e3, with three other simulations sharing the machine
-(runs/ci.md). The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed off.
+2628 s (44 minutes) on 8 cores on commit 6ad588b with nothing else running, over the 30 minutes that CI
+aims at (runs/ci.md). The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `.ci/run` prints
 at its end.
 

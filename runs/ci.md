@@ -1,5 +1,33 @@
 # CI wall time
 
+The whole of CI on commit 6ad588b, which adds the load modulator beside the extracted receiver, in a clean
+clone with an empty HOME and a copy of shared/ beside it, on this machine's 8 cores, on 2026-12-25, with
+no other simulation running:
+
+    git clone <repository> /tmp/ci/regenslicer && cd /tmp/ci/regenslicer && HOME=$(mktemp -d) CI=true bash .ci/run
+
+| Step | Wall time |
+|---|---|
+| .ci/run, whole (pip install, tool checks, make check, pending list) | 2628 s |
+| the logic through the stock OpenROAD flow (make flow) | 82 s |
+| spec check of signoff/regenslicer.toml, model and uplink benches included | 1708 s |
+| faults check of signoff/regenslicer.toml (two circuit faults and the logic fault) | 589 s |
+| signoff/top_level.toml, whole | about 90 s |
+
+It exited 0. pytest passed 115 tests. The configurations of the five drawn blocks and of the top level
+each ended SIGNOFF PASS. `signoff run signoff/regenslicer.toml` ended SIGNOFF OPEN, with the lock check
+passed, 35 of 37 spec items passed, the three faults caught, and two spec rows open, each in
+signoff/pending (envelope_level, offset_sigma). The load modulator's locked rows (uplink_tt, uplink,
+clock_start, logic_bench, logic_reset, flow_slack, flow_violations) and the project's rows mod_index,
+rf_index, after_answer and clock_duty were met. The receiver's figures are the same as in the run of
+f5bb5e3 below.
+
+The run is 14 minutes over the 30 minutes that CI aims at. Of the spec check's 13,100 s of simulation,
+taken from the run folders' file times, the 20 model runs took 3,390 s, the ten uplink runs 3,348 s, the
+50 notch runs 2,354 s and the 12 pattern runs 1,916 s. The open item is in signoff/pending.
+
+## Earlier runs
+
 The whole of CI on commit f5bb5e3, the first with the top level drawn, in a clean clone with an empty HOME
 and a copy of shared/ beside it, on this machine's 8 cores, on 2026-12-25, with three single-core
 simulations of other work running beside it for most of the run:
@@ -19,9 +47,7 @@ passed, 24 of 33 spec items passed, both circuit faults caught, and the same nin
 752e8d5, each in signoff/pending. Every deck that instantiates regenslicer simulated the flat extraction
 of the whole macro. The run is over the 30 minutes that CI aims at, with the machine shared: the new
 rf_input bench added about 775 s of simulation over its ten runs, and the pattern and notch benches
-took 4545 s and 3640 s of simulation in all. A run with nothing beside it is recorded below when made.
-
-## Earlier runs
+took 4545 s and 3640 s of simulation in all. The run of 6ad588b above was made with nothing beside it.
 
 The whole of CI on commit 752e8d5 in a clean clone with an empty HOME and a copy of shared/ beside it,
 on this machine's 8 cores, on 2026-12-24, with no other simulation running:
