@@ -574,3 +574,14 @@ own benches do not carry load_modulator yet. With 100 ns edges on the controller
 fs_hot stopped inside tx_en's fall on a time reversal in Icarus' shim, because ngspice rejected a step
 that Icarus had already taken. The controller's edges are now 1 ns, as a logic gate gives, and every
 corner completes.
+
+Transmit power bench on the kit's cells
+---------------------------------------
+
+A bench of load_modulator answering on the carrier, with its logic as the routed netlist on the kit's
+SPICE cells and clocked by the clock slicer, was written for the project's row tx_power. At tt its
+switch's gate stayed low for 3 us after the counter started, where it should have toggled after eight
+carrier periods. The release register's output sat at 1.1 V before a clock edge and fell on the edge, as
+if the flip-flops passed data on both edges, although the same netlist counted correctly in Icarus and, in
+an earlier timing run, on the kit's cells behind an ideal clock source. The cause is not found, so the
+bench was not committed and tx_power stays open in signoff/pending.

@@ -211,8 +211,8 @@ build/pattern_tt.png. It took 2 min 40 s on a fresh clone with an empty HOME.
 `bash .ci/run` installs the Python packages, checks that the tools are on PATH and runs `make check`,
 which is the test command: pytest on the product code, the drawn blocks built from their Magic scripts,
 the load modulator's logic through the OpenROAD flow, then `signoff run` on every configuration in signoff/, each run whatever another one gives. It took
-2628 s (44 minutes) on 8 cores on commit 6ad588b with nothing else running, over the 30 minutes that CI
-aims at (runs/ci.md). The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed off.
+2628 s on commit 6ad588b and 2244 s on 3e3d311 on 8 cores with nothing else running, over the 30 minutes
+that CI aims at (runs/ci.md). The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `.ci/run` prints
 at its end.
 
@@ -225,7 +225,7 @@ at its end.
 | make layout | builds each drawn block from its script in layout/ into build/layout (the .mag and GDS are never committed) |
 | make flow | the load modulator's logic through the kit's stock OpenROAD flow at sky130hd into build/flow (flow/run.sh), with its routed netlist typed out on the kit's SPICE cells and compiled for Icarus through d_cosim; about 90 s |
 | make layout-png | the layout plots in doc/, such as doc/comparator_layout.png |
-| make sim BENCH=ramp CORNER=ss_cold AT="vavg=0.4" | one bench at one corner, with any bench parameters |
+| make sim BENCH=ramp CORNER=ss_cold AT="vavg=0.4" | one bench at one corner, with any bench parameters; the uplink bench needs make flow first |
 | make cases | regenerates the synthetic records in tests/cases/ from tests/cases/make_cases.py |
 | make long-average | 4 ms of unmodulated carrier at fs_cold with avg started 20 mV below its preset, which checks the preset of the pattern and notch benches (runs/average_preset.md); 30 to 40 minutes |
 | make datasheet RUN=... RUN_NAME=... | the datasheet's tables (doc/characteristics.rst, doc/model_figures.rst, doc/short_notch.rst), the README's results table and the plots in doc/ from one whole run's folder |

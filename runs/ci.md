@@ -1,5 +1,14 @@
 # CI wall time
 
+The whole of CI on commit 3e3d311, which changes the documents, the datasheet generator's netlist labels
+and their tests after 6ad588b, in a clean clone with an empty HOME and a copy of shared/ beside it, on this
+machine's 8 cores, on 2026-12-25, with no other simulation running: exit 0 in 2244 s (spec check
+1512 s, faults check 432 s). pytest passed 116 tests, the verdicts were those of 6ad588b below, and its
+spec/values.csv is identical to that run's, so the tables that name 6ad588b hold for 3e3d311. It is
+still over the 30 minutes that CI aims at.
+
+## Run of 6ad588b
+
 The whole of CI on commit 6ad588b, which adds the load modulator beside the extracted receiver, in a clean
 clone with an empty HOME and a copy of shared/ beside it, on this machine's 8 cores, on 2026-12-25, with
 no other simulation running:
