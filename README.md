@@ -182,7 +182,8 @@ the phase register loaded one carrier period after the count wraps
 17.0% against the 10% floor and rf's amplitude index 0.16 to 0.26% (mod_index, rf_index), within 0.13
 percentage points of the model's figures from the tank's equations (0.02 for rf's index). Open items of
 the load modulator are in signoff/pending: the transmit power row, which needs the logic on transistors,
-the receiver's own rows with load_modulator idle beside it, the crossings of the uplink, and its layout.
+the receiver's own rows with load_modulator idle beside it, and its layout. The uplink at the six
+crossings outside the lock decodes with no error (runs/crossings_uplink.md).
 
 The open items, each with its reason, are in signoff/pending, which CI prints.
 
