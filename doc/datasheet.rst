@@ -433,13 +433,15 @@ the reader's next notch, 20 us after tx_en falls, gives exactly one pulse at eve
 column is that of the slicer, the divider, the two output buffers and the switch, 2.2 to 7.8 uW (3.8 uW
 at tt and 0.5 V peak); it leaves out the logic's own power.
 
-The answer of the uplink bench below is decoded from the carrier source's current as a reader would: the
+The answer of the uplink bench below is decoded from the carrier source's current as a reader would, except
+that the bits are framed from bit_clock's first rising edge, since the modulator sends no frame: the
 current is mixed to baseband at 13.56 MHz, the first two bits (both 1) give the modulation's axis and the
 reference phase, and each bit is correlated with a square subcarrier of that phase. A bit whose swing
 along the axis is under 5% of the unmodulated current counts as missing. The logic runs in Icarus through
 d_cosim on its routed netlist, with the kit's buf_2 on transistors between it and the switch, because the
 routed netlist on the kit's SPICE cells costs 17 to 23 s a simulated microsecond (the design notes, Logic
-in the transient). The power of the uplink bench is that of the slicer, the divider, the two buffers
+in the transient). The logic's slack is read at the slow and fast Liberty corners with the flow's one parasitic
+extraction, at typical RC, for both. The power of the uplink bench is that of the slicer, the divider, the two buffers
 and the switch, since Icarus simulates no power, and the project's row tx_power is open in
 signoff/pending.
 

@@ -457,9 +457,10 @@ stopped at ss_cold, 0.5 V peak and 30% depth, because that host's ngspice logged
 failed" and then "True gmin stepping completed" for the pseudo-resistor's sweep, and the bench refused any
 log that held the words "stepping failed". The sweep had converged. The convergence path of one deck
 differs between hosts, so the bench now judges the result: every point of the sweep must be present, on
-its voltage and finite, and the log must hold none of ngspice's own words for an abandoned analysis
-(aborted simulation, iteration limit). A sweep that reached its points through any stepping aid is
-taken. The same run showed that the check target stopped at the first configuration that failed, so
+its voltage and finite. A first version also refused ngspice's words for an abandoned analysis
+(aborted simulation, iteration limit), but those are words of the same host-dependent path, and an
+abandoned sweep already leaves points missing, so the log is not read. A sweep that reached its points
+through any stepping aid is taken. The same run showed that the check target stopped at the first configuration that failed, so
 test_mux was never judged there. make check now runs every configuration and fails at its end if any
 failed.
 

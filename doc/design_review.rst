@@ -202,8 +202,8 @@ severity, the fix, and the test or run that covers it.
        ngspice reached the same converged sweep through true gmin stepping after dynamic gmin stepping
        failed, so CI failed there. The check target then stopped at the first configuration that failed.
      - serious
-     - The bench judges the sweep's points (all present, on their voltages, finite) and ngspice's own words
-       for an abandoned analysis. make check runs every configuration and fails at its end.
+     - The bench judges the sweep's points alone (all present, on their voltages, finite), and reads no
+       words of the log. make check runs every configuration and fails at its end.
      - pytest of the sweep check on a converged, an aborted and a short sweep (tests/cases/pseudo_*);
        CI on a clean clone
    * - M1

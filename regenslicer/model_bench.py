@@ -289,17 +289,12 @@ def pseudo_resistor():
 
 STEP = 0.005
 
-# ngspice's own words when it gives up on an analysis. the words of a convergence aid that failed
-# before another one succeeded ("Dynamic gmin stepping failed", then "True gmin stepping completed")
-# differ between hosts on the same deck, so they are not read
-ABORTED = ("simulation(s) aborted", "iteration limit reached", "analysis failed", "no convergence")
+# the sweep is judged by its points alone. the messages of ngspice's convergence aids differ between
+# hosts on the same deck, and an abandoned sweep leaves points missing
 
 
-def sweep_problem(log, sweep, values, start, stop, step):
+def sweep_problem(sweep, values, start, stop, step):
     """Why a dc sweep has no solution at some point, or None when every point is present and finite."""
-    words = [line.strip() for line in log.splitlines() if any(word in line.lower() for word in ABORTED)]
-    if words:
-        return f"was aborted ({words[0]})"
     # ngspice steps from start and stops at the last point that does not pass stop
     expected = math.floor((stop - start) / step + 1e-6) + 1
     last = start + (expected - 1) * step
@@ -335,7 +330,7 @@ wrdata pseudo.dat i(vavg)
 """
     simulate(setting, "pseudo", body)
     sweep = columns(setting, "pseudo.dat", ["i(vavg)"])
-    problem = sweep_problem((setting.folder / "pseudo.log").read_text(), sweep["time"], sweep["i(vavg)"], start, stop, STEP)
+    problem = sweep_problem(sweep["time"], sweep["i(vavg)"], start, stop, STEP)
     if problem:
         raise BenchError(f"the pseudo-resistor's sweep {problem}, see pseudo.log")
     difference = level - sweep["time"]

@@ -232,28 +232,27 @@ def test_pseudo_resistor_is_read_from_the_filter(monkeypatch, tmp_path):
 
 def sweep_case(name):
     data = records.read(CASES / f"{name}.dat", ["i(vavg)"])
-    log = (CASES / f"{name}.log").read_text()
-    return model_bench.sweep_problem(log, np.asarray(data["time"]), np.asarray(data["i(vavg)"]), 0.02, 0.44, 0.005)
+    return model_bench.sweep_problem(np.asarray(data["time"]), np.asarray(data["i(vavg)"]), 0.02, 0.44, 0.005)
 
 
 def test_sweep_that_converged_after_a_failed_aid_is_taken():
     assert sweep_case("pseudo_converged") is None
 
 
-@pytest.mark.parametrize("name, message", [("pseudo_aborted", "was aborted"), ("pseudo_short", "holds 70 of its 85 points")])
+@pytest.mark.parametrize("name, message", [("pseudo_aborted", "holds 37 of its 85 points"), ("pseudo_short", "holds 70 of its 85 points")])
 def test_sweep_without_a_solution_everywhere_is_refused(name, message):
     assert message in sweep_case(name)
 
 
 def test_sweep_whose_stop_is_off_its_grid_is_taken():
     data = records.read(CASES / "pseudo_converged.dat", ["i(vavg)"])
-    assert model_bench.sweep_problem("", np.asarray(data["time"]), np.asarray(data["i(vavg)"]), 0.02, 0.4438, 0.005) is None
+    assert model_bench.sweep_problem(np.asarray(data["time"]), np.asarray(data["i(vavg)"]), 0.02, 0.4438, 0.005) is None
 
 
 def test_sweep_over_the_wrong_range_is_refused():
     data = records.read(CASES / "pseudo_converged.dat", ["i(vavg)"])
     sweep = np.asarray(data["time"]) + 0.05
-    assert "runs from 0.0700" in model_bench.sweep_problem("", sweep, np.asarray(data["i(vavg)"]), 0.02, 0.44, 0.005)
+    assert "runs from 0.0700" in model_bench.sweep_problem(sweep, np.asarray(data["i(vavg)"]), 0.02, 0.44, 0.005)
 
 
 def test_notch_deck_keeps_every_parameter_of_the_bench(monkeypatch, tmp_path):

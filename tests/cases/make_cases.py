@@ -79,33 +79,18 @@ def startup(name, ramped, live=100e-9, stop=60e-6, step=0.1e-6):
     write(name, ["time", "i(viramp)", "i(vilive)"], [(t, ramped(t), live) for t in times])
 
 
-SWEEP_LOG = """
-Circuit: pseudo run
-
-Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
-
-Using KLU as Direct Linear Solver
-{middle}
-No. of Data Rows : {rows}
-"""
-CONVERGED = "\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
-ABORTED = ("\nWarning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
-           "doAnalyses: iteration limit reached\nrun simulation(s) aborted\n")
-
-
-def sweep(name, middle, start=0.02, stop=0.44, step=0.005, points=None):
-    """A dc sweep of the pseudo-resistor with its log: a junction current of 1e-15 A into 26 mV."""
+def sweep(name, start=0.02, stop=0.44, step=0.005, points=None):
+    """A dc sweep of the pseudo-resistor: a junction current of 1e-15 A into 26 mV."""
     total = round((stop - start) / step) + 1
     rows = [(start + index * step, 1e-15 * (2.718281828 ** ((0.23 - start - index * step) / 0.026) - 1))
             for index in range(total if points is None else points)]
     write(f"{name}.dat", ["v-sweep", "i(vavg)"], rows)
-    (HERE / f"{name}.log").write_text(SWEEP_LOG.format(middle=middle, rows=len(rows)))
 
 
 def main():
-    sweep("pseudo_converged", CONVERGED)
-    sweep("pseudo_aborted", ABORTED, points=37)
-    sweep("pseudo_short", "", points=70)
+    sweep("pseudo_converged")
+    sweep("pseudo_aborted", points=37)
+    sweep("pseudo_short", points=70)
     delay = 0.4e-6
     good = [(start + delay, start + width + 0.3e-6) for start, width in NOTCHES]
     pattern("pattern_clean.dat", good)
