@@ -212,7 +212,7 @@ build/pattern_tt.png. It took 2 min 40 s on a fresh clone with an empty HOME.
 `bash .ci/run` installs the Python packages, checks that the tools are on PATH and runs `make check`,
 which is the test command: pytest on the product code, the drawn blocks built from their Magic scripts,
 the load modulator's logic through the OpenROAD flow, then `signoff run` on every configuration in signoff/, each run whatever another one gives. It took
-2628 s on commit 6ad588b and 2244 s on 3e3d311 on 8 cores with nothing else running, over the 30 minutes
+1969 to 2628 s on 8 cores with nothing else running (commits 6ad588b to 9de00bb), over the 30 minutes
 that CI aims at (runs/ci.md). The last line of a sign-off is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `.ci/run` prints
 at its end.

@@ -1,5 +1,11 @@
 # CI wall time
 
+The whole of CI on commit 9de00bb (review fixes: the model bench judges its sweep by its points alone)
+in a clean clone with an empty HOME and a copy of shared/ beside it, on this machine's 8 cores, on
+2026-12-25, with no other simulation running: exit 0 in 1969 s (spec check 1288 s, faults check 425 s,
+three faults caught). pytest passed 116 tests, every configuration gave the verdict of 6ad588b below, and
+spec/values.csv is identical to that run's. It is still over the 30 minutes that CI aims at.
+
 The whole of CI on commit 3e3d311, which changes the documents, the datasheet generator's netlist labels
 and their tests after 6ad588b, in a clean clone with an empty HOME and a copy of shared/ beside it, on this
 machine's 8 cores, on 2026-12-25, with no other simulation running: exit 0 in 2244 s (spec check
