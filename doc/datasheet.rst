@@ -111,8 +111,8 @@ and their source is scaled so that the rf peak lands on its set level within 2%.
 Operating conditions
 --------------------
 
-The macro is built from the kit's 1.8 V devices, MIM capacitors and res_high_po resistors, and every
-terminal voltage must stay within the kit's rating for those devices. No stress or lifetime run was made,
+regenslicer is built from the kit's 1.8 V devices, MIM capacitors and res_high_po resistors, and every
+terminal voltage of regenslicer must stay within the kit's rating for those devices. No stress or lifetime run was made,
 so no absolute maximum ratings beyond the kit's own are given.
 
 .. list-table::
@@ -421,7 +421,9 @@ junction sits on rf. It is on while mod is high.
        periods
 
 With tx_en low, the divider, the inverter's header and footer and the logic carry no current, clk and
-mod are held low and the switch is off, so rf sees the coupling capacitor and the switch's 3 fF.
+mod are held low and the switch is off, so rf sees the coupling capacitor and the switch's 3 fF. While
+tx_en is low and the carrier is present, the clock slicer's input is driven below vss, and its input
+devices see more than the kit's rating for 1.8 V devices between gate and drain or source.
 
 .. include:: load_modulator.rst
 

@@ -6,8 +6,8 @@ stability and start-up at the worst corner, the benches' sequences and their CPU
 its budgets. A second review of the plan added the cases S1 and S2. A third review, of the first circuit
 run at the kit's skews, added the cases C1 to C7. A fourth, of the plan for drawing the other four blocks
 and the top level, added the cases D1 to D4. Runs of the drawn blocks outside their own rows added E1 and
-E2. The review of the plan for the load modulator added M1 to M5. The table keeps each failing case, its
-severity, the fix, and the test or run that covers it.
+E2. The review of the plan for the load modulator added M1 to M5, and a reading of its datasheet added
+M6. The table keeps each failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -243,4 +243,9 @@ severity, the fix, and the test or run that covers it.
      - The slicer's input is biased near mid-supply by a res_high_po divider of about 2 MOhm a side,
        switched by tx_en.
      - clock_start and clock_duty on the uplink bench at the five corners and both coil levels
-
+   * - M6
+     - While tx_en is low the carrier drives the slicer's input below vss, beyond the 1.8 V devices'
+       rating, yet the datasheet's rating sentence read as covering both macros.
+     - minor
+     - The sentence names regenslicer, and the overstress is stated.
+     - datasheet, Load modulator

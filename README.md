@@ -46,7 +46,8 @@ regenslicer and sits against regenslicer's west edge. While tx_en is high, its c
 carrier as a 1.8 V clock, its logic divides the clock by 16 into the 847.5 kHz subcarrier and inverts the
 subcarrier's phase for a 0 bit, and its load switch loads rf with a MIM capacitor on each high half of
 the subcarrier. Each bit lasts 128 carrier periods (9.44 us). With tx_en low, the logic is held in reset,
-the slicer draws no current and the switch is off.
+the slicer draws no current and the switch is off, while the carrier drives the slicer's input below vss
+and its input devices see more than the kit's rating for 1.8 V devices.
 
 ```
  rf --+--> clock_slicer --clk--> bpsk_modulator (logic) --mod--> load_switch --> rf
