@@ -31,6 +31,17 @@ xsb3 sinkb pbias sbmid2 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2
 xsb4 sbmid2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsd  sinkb sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* sink bias kick
+* one bias unit alone charges the sinks' gates in about 30 us after the reference starts, and until
+* then single floats and dout sits high at the hot corners. xkk lifts sinkb until the two sink units
+* on kick outrun the half unit that pulls kick up; sinkb overshoots by up to 0.2 v and settles back
+* through xsd in about 20 us
+xkp1 kick pbias kmid vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a bias unit, as in the sink bias
+xkp2 kmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd1 kick sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink units, so the kick stops at a fixed fraction of the sinks' current
+xkd2 kick sinkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkk vdd kick sinkb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower from vdd, off with kick near 10 mv
+
 * folding sinks
 * long units give the sinks a large area, because their threshold mismatch reaches the input
 * about twice over (1.8 to 2 mv per mv). the tenth unit on foldr moves both trips about 4 mv toward the
