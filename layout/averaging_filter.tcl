@@ -7,6 +7,8 @@ set input_unit {w 8.7 l 6.2}
 set tail_unit {w 1 l 2}
 set mirror_unit {w 16 l 8}
 set resistor_unit {w 1 l 1}
+set pullup_unit {w 1 l 8}
+set switch_unit {w 0.42 l 1}
 
 # grid
 set pitch 7.8
@@ -40,6 +42,19 @@ set avg_y -7.6
 set edge 45.5
 set north_edge [expr {$n_north + 1.0}]
 
+# hold group, west of the mirror
+set hold_x -38.2
+set hold_y -50.6
+set hold_pitch 2.2
+set hold_tap -43.15
+set bias_x -37.4
+set switch_at {-40.5 -13.8}
+# the via stack onto hold sits 1.34 um or more above the hold capacitor, the kit's spacing from
+# a mim to any metal 3 but its bottom plate's
+set hold_via -15.4
+set hold_cap {4 4}
+set hold_cap_at {-41.0 -19.5}
+
 # via onto a contact strip, kept inside the strip
 proc hop {name terminal y} {
     lassign [dict get $::pins $name $terminal] x low high
@@ -54,6 +69,16 @@ proc drop {x y} {
 
 proc pad {name} {
     return [lrange [dict get $::pins $name gate] 0 1]
+}
+
+# a capacitor cell, centred on its bottom plate
+proc capacitor {width length} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w $width l $length
+    select cell probe
+    set def [cellname list self]
+    delete
+    return $def
 }
 
 # a row of units, west to east, with metal 1 links where neighbours share a net
@@ -79,6 +104,8 @@ set input_cell [unit sky130_fd_pr__pfet_01v8_lvt $input_unit -1]
 set tail_cell [unit sky130_fd_pr__pfet_01v8 $tail_unit 1]
 set mirror_cell [unit sky130_fd_pr__nfet_01v8_lvt $mirror_unit 1]
 set resistor_cell [unit sky130_fd_pr__pfet_01v8 $resistor_unit 1]
+set pullup_cell [unit sky130_fd_pr__pfet_01v8 $pullup_unit 1]
+set switch_cell [unit sky130_fd_pr__nfet_01v8 $switch_unit -1]
 
 # follower row, input unit at the centre
 row {
@@ -242,11 +269,7 @@ via via2 $tap(xmrb) $avg_y
 wire m3 0.5 $tap(xmrb) $avg_y $tap(xmrb) $resistor_y
 
 # averaging capacitor, two units clear of the follower
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w 30 l 25
-select cell probe
-set cap_cell [cellname list self]
-delete
+set cap_cell [capacitor 30 25]
 foreach name {xca1 xca2} index {0 1} {
     getcell $cap_cell child 0 0 parent [um $cap_x] [um [expr {$cap_y - $index * $cap_step}]]
     identify $name
@@ -262,6 +285,63 @@ via via2 $cap_x $avg_y
 rect m3 [expr {$cap_x - 0.4}] [expr {$avg_y - 0.4}] [expr {$cap_x + 0.4}] [expr {$avg_y + 0.4}]
 wire m3 1.0 [expr {$cap_x + $half_width - 0.5}] $cap_y $ring_x $cap_y
 drop $ring_x $cap_y
+
+# hold pull-up, a column in its own well from hp1 at the top to hp8 on vdd
+for {set k 1} {$k <= 8} {incr k} {
+    place xhp$k $pullup_cell $hold_x [expr {$hold_y - ($k - 1) * $hold_pitch}]
+}
+for {set k 1} {$k < 8} {incr k} {
+    set side [expr {$k % 2 ? "east" : "west"}]
+    set upper [expr {$hold_y - ($k - 1) * $hold_pitch}]
+    set lower [expr {$upper - $hold_pitch}]
+    set x [hop xhp$k $side $upper]
+    hop xhp[expr {$k + 1}] $side $lower
+    wire m2 0.26 $x $upper $x $lower
+}
+set hold_bottom [expr {$hold_y - 7 * $hold_pitch}]
+# the well keeps 0.13 um off the ring's p taps on the west
+rect nwell [expr {$hold_tap - 0.43}] [expr {$hold_bottom - 0.9}] [expr {$hold_x + 4.6}] [expr {$hold_y + 1.1}]
+taps n $hold_tap $hold_y $hold_tap $hold_bottom
+wire m1 0.3 $hold_tap $hold_bottom [pin xhp8 west] $hold_bottom
+
+# pbias from the tail row onto the pull-up gates
+wire m1 0.23 $bias_x $pbias_y $west_pad $pbias_y
+drop $bias_x $pbias_y
+set bias_top [lindex [pad xhp1] 1]
+drop $bias_x $bias_top
+wire m3 0.5 $bias_x $pbias_y $bias_x $bias_top
+wire m1 0.23 $bias_x $bias_top $bias_x [lindex [pad xhp8] 1]
+
+# detector unit on the middle mirror row, its gate on the row's dg bar
+place xhd $mirror_cell $hold_x $row_y(1)
+wire m1 0.23 $hold_x $bar(1) $dg_west $bar(1)
+set x [pin xhd east]
+wire m1 0.3 $x $row_y(1) $x [expr {($row_y(1) + $row_y(2)) / 2.0}]
+
+# switch under the pseudo-resistor, between its two taps
+lassign $switch_at switch_x switch_y
+place xhs $switch_cell $switch_x $switch_y
+wire m1 0.3 $tap(xmra) $resistor_y $tap(xmra) $switch_y [pin xhs west] $switch_y
+wire m1 0.3 $tap(xmrb) $resistor_y $tap(xmrb) $switch_y [pin xhs east] $switch_y
+
+# hold capacitor on the vdd riser from the ring to the pull-up's well tap
+lassign $hold_cap_at hold_cap_x hold_cap_y
+getcell [capacitor {*}$hold_cap] child 0 0 parent [um $hold_cap_x] [um $hold_cap_y]
+identify xhc
+drop $hold_tap $n_south
+wire m3 0.5 $hold_tap $n_south $hold_tap $hold_y
+drop $hold_tap $hold_y
+
+# hold from the switch gate down the west side to the pull-up
+lassign [pad xhs] x y
+wire m1 0.23 $x $y $x $hold_via
+drop $x $hold_via
+via via3 $x $hold_via
+rect m3 [expr {$x - 0.3}] [expr {$hold_via - 0.3}] [expr {$x + 0.3}] [expr {$hold_via + 0.3}]
+wire m4 0.4 $x $hold_via $x [expr {$hold_cap_y + 1.0}]
+set hold_riser [hop xhd west $row_y(1)]
+hop xhp1 west $hold_y
+wire m2 0.26 $x $hold_via $hold_riser $hold_via $hold_riser $hold_y
 
 # avg trunk to the east edge
 wire m2 0.4 $tap(xmrb) $avg_y $edge $avg_y
@@ -279,6 +359,7 @@ export vdd 4 metal1 0.0 $n_north
 export vss 5 metal1 0.0 $p_south
 note dg metal3 $dg_x [expr {($low + $bar(0)) / 2.0}]
 note tail metal3 $tail_riser [expr {($tail_y + $low) / 2.0}]
+note hold metal2 $hold_riser $hold_via
 note mid metal1 [expr {([pin xmra east] + [pin xmrb west]) / 2.0}] $resistor_y
 
 finish

@@ -9,6 +9,7 @@ set sink_unit {w 1 l 16}
 set cascode_unit {w 4 l 0.5}
 set mirror_unit {w 0.42 l 1}
 set buffer_units {n {w 0.42 l 0.5} p {w 1 l 0.5}}
+set follower_unit {w 1 l 0.5}
 
 # grid
 set pitch [expr {[dict get $pair_unit l] + 1.6}]
@@ -34,6 +35,8 @@ set roles {
     sb1       {west sbmid1 east sinkb  gate pbias}
     sb3       {west sinkb  east sbmid2 gate pbias}
     sb4       {west sbmid2 east vdd    gate pbias}
+    kp2       {west vdd    east kmid   gate pbias}
+    kp1       {west kmid   east kick   gate pbias}
     dl        {west left   east vdd    gate left}
     dr        {west right  east vdd    gate right}
     xl        {west left   east vdd    gate right}
@@ -44,6 +47,8 @@ set roles {
     cl        {west left   east foldl  gate sinkb}
     cr        {west foldr  east right  gate sinkb}
     sd        {west sinkb  east vss    gate sinkb}
+    kd        {west kick   east vss    gate sinkb}
+    kk        {west vdd    east sinkb  gate kick}
     sl        {west foldl  east vss    gate sinkb}
     sr        {west foldr  east vss    gate sinkb}
     bn        {west out    east vss    gate single}
@@ -241,6 +246,7 @@ set cascode_cell [unit sky130_fd_pr__nfet_01v8_lvt $cascode_unit 1]
 set mirror_cell [unit sky130_fd_pr__nfet_01v8 $mirror_unit -1]
 set inverter_n [unit sky130_fd_pr__nfet_01v8 [dict get $buffer_units n] -1]
 set inverter_p [unit sky130_fd_pr__pfet_01v8 [dict get $buffer_units p] 1]
+set follower_cell [unit sky130_fd_pr__nfet_01v8 $follower_unit -1]
 
 # floorplan, pfet side
 set reach [pad_offset $finger(1)]
@@ -452,6 +458,37 @@ meet sinkb c.gate.sinkb
 lappend lines(vss) $p_south $p_north
 via via1 [line_x vss] $p_south
 via via1 [line_x vss] $p_north
+
+# sink bias kick
+# the kick sinks continue the sink column below its end dummy, the follower sits west of them, and
+# the half bias unit takes the n-well's free corner below the latch, in the columns of sb3 and sb4
+set kick_y [expr {$sink_top - [llength $sink_order] * $sink_row}]
+set follower_y [expr {$kick_y + 1.0}]
+bus kick $kick_y
+bus k.kmid $kick_y
+bus f.vdd $follower_y
+bus f.sinkb $follower_y
+# a long unit's gate contact runs the whole gate, so kp2 takes vdd from the bottom latch row's vdd bus
+# above it, and the lower kick sink reaches kick by a line west of the column
+set alias(k.vdd) l2.vdd
+line s.kick [expr {($lane_foldr + [pin s0 west]) / 2.0}] m2
+
+# half bias unit
+# pbias comes down on metal 3 from sb4's gate, east of the latch, and crosses left and right once each
+line pbias [pin t12 gate] m3
+tap pbias t12 gate
+row k {kp2 kp1} [expr {[pin t12 gate] - $pitch / 2.0}] $kick_y $pitch [dict create kp1 $bias_cell kp2 $bias_cell]
+
+# kick sinks and follower
+foreach index {0 1} {
+    place d$index $sink_cell $sink_x [expr {$kick_y - $index * $sink_row}]
+    connect s d$index kd
+}
+place f0 $follower_cell [expr {$p_west + 3.0}] $follower_y
+connect f f0 kk
+ground f.vdd $ring_east
+meet sinkb f.sinkb
+meet s.kick kick
 
 straps
 

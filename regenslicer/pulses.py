@@ -97,6 +97,26 @@ def notch_pulses(record, vdd):
     return fall - rise, len(inside), len(found)
 
 
+def notch_train(record, vdd, expected):
+    """(missed, extra, widths) of a record of lone notches; a width is 0 where its notch has no single pulse."""
+    data = read(record, ["mod", "dout"])
+    found = notches(data["time"], data["mod"])
+    if len(found) != expected:
+        raise RecordError(f"{record}: {len(found)} notches where the bench has {expected}")
+    if data["time"][-1] < found[-1][1] + GRACE:
+        raise RecordError(f"{record}: the record ends before the last notch's window")
+    pulse_list = pulses(data["time"], data["dout"], vdd)
+    widths = []
+    for start, end in found:
+        inside = [(rise, fall) for rise, fall in pulse_list if start <= rise <= end + GRACE]
+        if len(inside) == 1 and inside[0][1] is not None:
+            widths.append(inside[0][1] - inside[0][0])
+        else:
+            widths.append(0.0)
+    missed, extra = score(found, pulse_list)
+    return missed, extra, widths
+
+
 def recovered_bits(record, vdd, bits=8, period=16e-6):
     """Bits sent and read back, one per period from the first notch: 1 where a notch starts or a pulse rises.
 
@@ -119,7 +139,7 @@ def recovered_bits(record, vdd, bits=8, period=16e-6):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m regenslicer.pulses", description=__doc__.split("\n")[0])
-    parser.add_argument("kind", choices=["pattern", "notch", "bits"])
+    parser.add_argument("kind", choices=["pattern", "notch", "bits", "train"])
     parser.add_argument("record")
     parser.add_argument("--notches", type=int, default=5, help="notches in the pattern")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -131,6 +151,11 @@ def main(argv=None):
         if args.kind == "pattern":
             count, missed, extra = pattern_errors(args.record, args.vdd, args.notches)
             print(f"notches = {count}\nmissed = {missed}\nextra = {extra}\nbit_errors = {missed + extra}")
+        elif args.kind == "train":
+            missed, extra, widths = notch_train(args.record, args.vdd, args.notches)
+            print(f"missed = {missed}\nextra = {extra}\nnotch_errors = {missed + extra}")
+            for index, width in enumerate(widths, start=1):
+                print(f"notch{index}_width_us = {width * 1e6:.4f}")
         elif args.kind == "bits":
             sent, read_back = recovered_bits(args.record, args.vdd)
             print(f"sent {sent}, recovered {read_back}")

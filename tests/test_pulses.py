@@ -102,3 +102,29 @@ def test_recovered_bits():
 def test_recovered_bits_fail_on_a_truncated_record():
     with pytest.raises(RecordError):
         pulses.recovered_bits(CASES / "pattern_truncated.dat", 1.8)
+
+
+def test_notch_train_widths_in_notch_order():
+    missed, extra, widths = pulses.notch_train(CASES / "pattern_clean.dat", 1.8, 5)
+    assert (missed, extra) == (0, 0)
+    # the cases' pulses rise 0.4 us after each notch starts and fall 0.3 us after it ends
+    assert widths == pytest.approx([width - 0.1e-6 for width in (3e-6, 10e-6, 2e-6, 6e-6, 10e-6)], abs=0.02e-6)
+
+
+def test_notch_train_gives_zero_width_to_a_missed_notch():
+    missed, extra, widths = pulses.notch_train(CASES / "pattern_missed.dat", 1.8, 5)
+    assert (missed, extra) == (1, 0)
+    assert widths[2] == 0.0 and min(widths[:2] + widths[3:]) > 1e-6
+
+
+def test_notch_train_counts_an_extra_pulse():
+    assert pulses.notch_train(CASES / "pattern_extra.dat", 1.8, 5)[:2] == (0, 1)
+
+
+def test_notch_train_refuses_a_wrong_count_or_a_garbled_record():
+    with pytest.raises(RecordError):
+        pulses.notch_train(CASES / "pattern_clean.dat", 1.8, 2)
+    with pytest.raises(RecordError):
+        pulses.notch_train(CASES / "pattern_truncated.dat", 1.8, 5)
+    with pytest.raises(RecordError):
+        pulses.notch_train(CASES / "pattern_wrong_header.dat", 1.8, 5)
