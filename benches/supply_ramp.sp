@@ -19,6 +19,7 @@ vmod mod 0 pwl(0 1 1099.95u 1 1100.05u {1-depth} 1102.95u {1-depth} 1103.05u 1)
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(mod) v(dout) v(xdut.env) v(xdut.avg)
 tran 2n 1.2m 0 2.5n
 

@@ -61,7 +61,9 @@ xno8 m7 dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64
 * until dg has charged, the follower cannot sink, and what lifts avg during a supply ramp (the
 * feedback gates over wells on vdd, the pseudo-resistor from an unloaded env, the tail's charge)
 * would keep dout high for milliseconds. xhs ties avg to in while the detector unit on dg carries
-* less than the pull-up, and opens with dg 13 to 22 mv short of its level
+* less than the pull-up, and opens with dg 13 to 22 mv short of its level. the output stack's nodes
+* would float up to avg meanwhile and then take hundreds of microseconds to drain, so avg crept 20 to
+* 30 mv above in after the release until xhm held them down
 xhp1 hold pbias hp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight in series, about a quarter of the tail
 xhp2 hp1 pbias hp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhp3 hp2 pbias hp3 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,6 +74,7 @@ xhp7 hp6 pbias hp7 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2
 xhp8 hp7 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhd hold dg vss vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=8.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one mirror unit, so the release tracks dg's level
 xhc hold vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the pull-up needs pbias, so the ramp itself lifts hold
+xhm m1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the output stack's nodes low, so its current follows dg at release
 xhs avg hold in vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard threshold, for picoamps across a deep notch
 
 .ends averaging_filter

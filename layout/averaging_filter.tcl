@@ -324,6 +324,14 @@ place xhs $switch_cell $switch_x $switch_y
 wire m1 0.3 $tap(xmra) $resistor_y $tap(xmra) $switch_y [pin xhs west] $switch_y
 wire m1 0.3 $tap(xmrb) $resistor_y $tap(xmrb) $switch_y [pin xhs east] $switch_y
 
+# output stack's top node held low beside the switch group, m1 brought west on metal 2
+set stack_y -24.0
+place xhm $switch_cell $hold_x $stack_y
+wire m1 0.3 [pin xhm west] $stack_y -$ring_x $stack_y
+set x [hop xno1 east $stack_y]
+hop xhm east $stack_y
+wire m2 0.26 [pin xhm east] $stack_y $x $stack_y
+
 # hold capacitor on the vdd riser from the ring to the pull-up's well tap
 lassign $hold_cap_at hold_cap_x hold_cap_y
 getcell [capacitor {*}$hold_cap] child 0 0 parent [um $hold_cap_x] [um $hold_cap_y]
@@ -340,6 +348,9 @@ via via3 $x $hold_via
 rect m3 [expr {$x - 0.3}] [expr {$hold_via - 0.3}] [expr {$x + 0.3}] [expr {$hold_via + 0.3}]
 wire m4 0.4 $x $hold_via $x [expr {$hold_cap_y + 1.0}]
 set hold_riser [hop xhd west $row_y(1)]
+lassign [pad xhm] x y
+wire m1 0.23 $x $y $hold_riser $y
+via via1 $hold_riser $y
 hop xhp1 west $hold_y
 wire m2 0.26 $x $hold_via $hold_riser $hold_via $hold_riser $hold_y
 

@@ -98,7 +98,11 @@ def notch_pulses(record, vdd):
 
 
 def notch_train(record, vdd, expected):
-    """(missed, extra, widths) of a record of lone notches; a width is 0 where its notch has no single pulse."""
+    """(missed, extra, widths) of a record of lone notches.
+
+    A notch is missed unless exactly one pulse rises in its window and falls before the record ends, and
+    its width is then 0.
+    """
     data = read(record, ["mod", "dout"])
     found = notches(data["time"], data["mod"])
     if len(found) != expected:
@@ -113,8 +117,8 @@ def notch_train(record, vdd, expected):
             widths.append(inside[0][1] - inside[0][0])
         else:
             widths.append(0.0)
-    missed, extra = score(found, pulse_list)
-    return missed, extra, widths
+    extra = score(found, pulse_list)[1]
+    return widths.count(0.0), extra, widths
 
 
 def recovered_bits(record, vdd, bits=8, period=16e-6):

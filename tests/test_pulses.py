@@ -128,3 +128,21 @@ def test_notch_train_refuses_a_wrong_count_or_a_garbled_record():
         pulses.notch_train(CASES / "pattern_truncated.dat", 1.8, 5)
     with pytest.raises(RecordError):
         pulses.notch_train(CASES / "pattern_wrong_header.dat", 1.8, 5)
+
+
+def pair_record(tmp_path, second_fall):
+    import numpy as np
+    time = np.arange(0, 52e-6, 0.02e-6)
+    modulation = np.where(((time >= 20e-6) & (time < 23e-6)) | ((time >= 45e-6) & (time < 47e-6)), 0.7, 1.0)
+    dout = np.where((time >= 21e-6) & (time < 23.5e-6), 1.8, 0.0)
+    dout = np.where((time >= 46e-6) & (time < second_fall), 1.8, dout)
+    path = tmp_path / "notch_pair.dat"
+    np.savetxt(path, np.column_stack([time, modulation, dout]), header="time v(mod) v(dout)", comments="")
+    return path
+
+
+def test_notch_train_misses_a_notch_whose_pulse_never_falls(tmp_path):
+    assert pulses.notch_train(pair_record(tmp_path, 47.5e-6), 1.8, 2) == (0, 0, pytest.approx([2.5e-6, 1.5e-6], abs=0.05e-6))
+    missed, extra, widths = pulses.notch_train(pair_record(tmp_path, 1.0), 1.8, 2)
+    assert (missed, extra) == (1, 0)
+    assert widths[0] == pytest.approx(2.5e-6, abs=0.05e-6) and widths[1] == 0.0
