@@ -7,8 +7,8 @@ Description
 regenslicer is an ASK demodulator hard macro for a battery-free 13.56 MHz tag on SKY130. It rectifies
 the coil voltage into an envelope, compares the envelope with its own running average less a designed
 offset, and drives dout high while the carrier is notched. Because the threshold follows the average,
-it tracks the coupling, and an unmodulated carrier never crosses it. The macro draws about 1.2 uW from
-1.8 V and needs no trimming.
+it tracks the coupling, and an unmodulated carrier never crosses it, also after a supply ramp with the
+carrier present. The macro draws about 1.2 uW from 1.8 V and needs no trimming.
 
 ::
 
@@ -164,17 +164,30 @@ blocks extracted alone), while the specification's random_offset
 row holds with a largest sample of 8.5 mV. The low-threshold latch that the lone 2 us notch needs raised
 the sigma from 4.25 mV, and larger standard-threshold latches met the budget but slowed the comparator too
 much for the pattern at the cold corners (the design notes, Random offset of the folded comparator and
-Lone 2 us notch at the low end of the coil range). Both rows stay open in signoff/pending. The load
+Lone 2 us notch at the low end of the coil range). Both rows stay open in signoff/pending, as does
+short_notch_mismatch (see Short notch). The load
 modulator's rows are under Load modulator below.
 
 Normal operation
 ----------------
 
-After the carrier comes on, env rises within a few microseconds and the average follows, at up to
-0.5 to 0.9 mV/us on a 0.2 V step but at only 0.1 to 0.4 mV/us over the low levels of power-up at 0.5 V
-peak and ss_cold. Bits are recovered once the average has come within the falling trip of the
-envelope, 0.14 to 0.83 ms after the carrier comes on (model figures below, and runs/powerup.md on the
-transistors). A notch pulls env down by the bleed
+After the carrier comes on with vdd already up, env rises within a few microseconds and the average
+follows, at up to 0.5 to 0.9 mV/us on a 0.2 V step but at only 0.1 to 0.4 mV/us over the low levels of
+power-up at 0.5 V peak and ss_cold. Bits are recovered once the average has come within the falling trip
+of the envelope, 0.14 to 0.83 ms after the carrier comes on (model figures below, and runs/powerup.md on
+the transistors).
+
+When vdd itself ramps up with the carrier present, as it does on a battery-free tag, the averaging
+filter ties avg to env_sel until its follower's mirror has charged, because during the ramp avg is lifted
+through the follower's and the comparator's gate capacitance to their wells on vdd, and the follower
+cannot sink it back quickly. The tie (hold) is released once the mirror gate is within about 20 mV of its
+level, 0.18 to 0.43 ms after a 10 us ramp in the trial runs, and notches in that time give no pulse. After
+a 10 us supply ramp, dout stays low from the ramp's end, and a 3 us notch at 1.1 ms gives one pulse of
+2.61 to 3.26 us, at every corner and at 0.5 and 0.7 V peak (row ramp_stray, whole macro extracted,
+runs/supply_ramp.md). At tt and 0.5 V peak, ramps of 100 us and 1 ms gave no stray time either, and one
+pulse for a notch 1.1 and 0.5 ms after the ramp's end (2.81 and 3.27 us).
+
+A notch pulls env down by the bleed
 until it crosses the falling trip, and dout rises after the comparator's delay. When the carrier returns,
 env recharges within about a microsecond, and dout falls once env has risen past the rising trip and
 the comparator's release delay has passed. The pulse is therefore longer than the notch at full depth,
@@ -206,6 +219,12 @@ Each cell below gives the pulse width in microseconds from the transistors, with
 extracted (row short_notch_width, at most 1.0 us from the notch's width), then from the model, whose
 bench runs at 0.5 and 0.7 V peak only. The tightest case is ss_cold at 0.5 V peak and 30% depth, where
 the envelope idles at about 156 mV and falls at the bleed's slowest rate.
+
+Under mismatch that case is not always met. A lone 2 us, 30% notch at ss_cold and 0.5 V peak, after a
+lone 3 us notch, is missed by some mismatch samples: 1 of 30 fixed-seed samples gave no pulse for it
+(the other 29 gave 0.54 to 1.86 us), whole macro extracted. The falling trip's random offset
+takes up the margin that the slow envelope fall leaves, and the row short_notch_mismatch stays open in
+signoff/pending with three recorded attempts (runs/short_notch_mismatch/).
 
 .. include:: short_notch.rst
 
@@ -278,7 +297,11 @@ The model's figures at every corner are below. All are model figures. ber counts
 decided, which is 64 random bits of 3 us notches under 32 seeded noise sequences, and ber_margin_sigma is
 the smallest decision margin of a notch over the noise estimate. acquisition_us is the start of the first
 bit after which every bit of a repeated 1011 0011 frame is recovered, with the carrier, env and the
-average starting at zero. A power-up run on the transistors, with a 3 us notch every 100 us,
+average starting at zero. The model leaves out the averaging filter's hold, which closes only while the
+follower's mirror gate charges after a supply ramp. In power-up runs with vdd already up and the carrier
+switched on (schematic, tt and ss_cold, 1.2 ms, runs/supply_ramp.md) hold stayed at 35 mV or less, so
+it never closed. A power-up
+run on the transistors, with a 3 us notch every 100 us,
 recovered its first notch at the same notch as the model on the same stimulus at tt and ss_cold
 (runs/powerup.md), and the model's average rises up to 38% faster than the transistors' at the low
 levels of power-up at ss_cold, so acquisition_us can read up to about 50 us early. drift_limit_v_per_ms is the fastest fall of the rf peak that the average

@@ -586,3 +586,42 @@ carrier periods. The release register's output sat at 1.1 V before a clock edge 
 if the flip-flops passed data on both edges, although the same netlist counted correctly in Icarus and, in
 an earlier timing run, on the kit's cells behind an ideal clock source. The cause is not found, so the
 bench was not committed and tx_power stays open in signoff/pending.
+
+dout high after a supply ramp with the carrier present
+------------------------------------------------------
+
+With vdd ramped from 0 in 10 us while the unmodulated carrier was already on, dout went high with no
+notch at tt (from 43 us to the end of a 1.2 ms run) and at ff_hot with 0.7 V peak (for about 10 us), on
+the whole macro extracted. avg rose with vdd during the ramp, at about a quarter of it, through the
+follower's feedback gates over their wells on vdd and the comparator's inn units, and the pseudo-resistor
+and the tail's charge lifted it further while env stood at its unloaded level with the bleed still off.
+The follower could not pull it back, because its mirror gate dg charged at only about 1 mV/us from the
+input unit's current and its sink is a ninth of the tail by design. At the hot corners a second cause
+showed: the comparator's sink bias took about 30 us to charge from one bias unit after the reference
+started, and until then its output stage floated and dout sat high with avg at env.
+
+The averaging filter now ties avg to its input through an nfet (hold) while a mirror unit on dg carries
+less than a pull-up of eight pfet units on pbias, so the follower takes over from avg = in once dg is
+within 13 to 22 mV of its level. A 4 x 4 um MIM capacitor from hold to vdd lifts hold during the ramp,
+before the reference gives the pull-up its current. The first version of the hold left avg 19 to 29 mV
+above env for milliseconds after the release, because the follower's output stack had floated up towards
+avg while dg was low, and its current then lagged dg by hundreds of microseconds. An nfet on hold now keeps
+the stack's top node low while hold is high. The comparator gained a kick that lifts its sink bias as soon
+as the reference starts, and stops when two sink units on the kick node outrun half a bias unit. Tying avg
+to the reference's start-up node instead was tried first, and that node stays low until the last 2 us of
+the ramp. The supply ramp bench (row ramp_stray) now gives no stray time at the five corners and both coil
+levels, and the trials and runs are in runs/supply_ramp.md.
+
+Lone 2 us notch under mismatch
+------------------------------
+
+A lone 2 us, 30% notch at ss_cold and 0.5 V peak, after a lone 3 us notch, gave no pulse in 3 of 30
+fixed-seed mismatch samples on the landed circuit and in 1 of 30 after the supply ramp's repair, whole
+macro extracted. The short_notch rows run without mismatch, and the only mismatch run measured the trip
+at tt, not whether a short notch reaches it at the cold slow corner. There the envelope falls at the
+bleed's slowest rate and ends a 2 us notch only about 35 mV past the nominal falling trip, and the trip's
+random offset takes up the rest. A half sink unit on foldr, two more tail units with a sink unit on each
+side, and a third of a bleed unit more were tried. The first let the other tail of the offset's spread
+hold dout high past the notch, the second moved the trips away again, and the third held every sample
+but lowered the idle envelope at fs_cold to 124 mV against its floor of 130 mV. None was kept, and the
+row short_notch_mismatch stays open (runs/short_notch_mismatch/).

@@ -6,8 +6,9 @@ stability and start-up at the worst corner, the benches' sequences and their CPU
 its budgets. A second review of the plan added the cases S1 and S2. A third review, of the first circuit
 run at the kit's skews, added the cases C1 to C7. A fourth, of the plan for drawing the other four blocks
 and the top level, added the cases D1 to D4. Runs of the drawn blocks outside their own rows added E1 and
-E2. The review of the plan for the load modulator added M1 to M5, and a reading of its datasheet added
-M6. The table keeps each failing case, its severity, the fix, and the test or run that covers it.
+E2, and runs of the drawn macro E3 and E4. The review of the plan for the load modulator added M1 to M5,
+and a reading of its datasheet added M6. The table keeps each failing case, its severity, the fix, and
+the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +250,14 @@ M6. The table keeps each failing case, its severity, the fix, and the test or ru
      - minor
      - The sentence names regenslicer, and the overstress is stated.
      - datasheet, Load modulator
+   * - E3
+     - After a 10 us supply ramp with the carrier on, avg rose with vdd and the follower could not sink
+       it, so dout stayed high.
+     - serious
+     - A hold ties avg to in until dg charges; a kick on the comparator's sink bias.
+     - row ramp_stray
+   * - E4
+     - A lone 2 us, 30% notch at ss_cold, 0.5 V peak is missed by 1 of 30 mismatch samples.
+     - serious
+     - None kept after three attempts; listed open.
+     - row short_notch_mismatch

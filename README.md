@@ -3,7 +3,8 @@
 regenslicer is a nanopower ASK demodulator hard macro for a battery-free 13.56 MHz tag on SKY130. It
 rectifies the coil voltage into an envelope, compares the envelope with its own running average less a
 designed offset, and drives a data bit that is high while the carrier is notched. The threshold follows
-the coupling, so an unmodulated carrier never crosses it. The macro draws about 1.2 uW from 1.8 V.
+the coupling, so an unmodulated carrier never crosses it, also after a supply ramp with the carrier
+present. The macro draws about 1.2 uW from 1.8 V.
 
 ```
                   env              env_sel
@@ -18,12 +19,16 @@ the coupling, so an unmodulated carrier never crosses it. The macro draws about 
 
 The envelope detector is a Dickson doubler of diode-connected nfet_01v8_lvt and MIM capacitors with a
 bleed sink mirrored from the reference. The averaging filter is a back-to-back pfet_01v8 pseudo-resistor
-into about 3 pF, with a nanoamp tracking follower in parallel that sets its time constant. The comparator
+into about 3 pF, with a nanoamp tracking follower in parallel that sets its time constant. After the
+supply comes up, the filter ties the average to the envelope until the follower's mirror has charged, so
+that what the supply ramp couples onto the average cannot hold dout high. The comparator
 has a pfet_01v8_lvt input pair whose average-side device is five times wider, which places the falling
 trip point 74 to 80 mV below the average. The pair is folded: its drains sink into long nfet units held
 near 0.15 V by cascodes, so it keeps slicing with the average forced down to 0.1 V, and a latch of equal
 pfet_01v8_lvt units on the folded branch adds 19 to 38 mV of hysteresis. The low-threshold latch swings
-about half as far as a standard one, so the comparator decides a lone 2 us notch at 0 C. A beta-multiplier reference on
+about half as far as a standard one, so the comparator decides a lone 2 us notch at 0 C. A kick lifts the
+sink bias as soon as the reference starts, so that the output stage does not float while the sinks
+charge. A beta-multiplier reference on
 res_high_po biases every block, and a transmission-gate test multiplexer lets a tester force the average
 and ramp the comparator input.
 
@@ -151,8 +156,16 @@ exactly one pulse of 1.43 to 2.35 us at 0.5, 0.6 and 0.7 V peak, 30% and 100% de
 tightest case is ss_cold at 0.5 V peak and 30% depth, where the envelope idles at 156 mV and falls at the
 bleed's slowest rate. In the pattern, the 2 us notch that follows the 10 us notch now gives 1.69 to
 1.88 us at 0.5 V peak and 30% depth (0.72 us at ss_cold before the comparator's latch was rebuilt).
-The crossings outside the locked corners are in runs/crossings.md, and the check of the average's
-preset against a long run is in runs/average_preset.md.
+Under mismatch the lone 2 us, 30% notch at ss_cold and 0.5 V peak is missed by 1 of 30 fixed-seed
+samples (row short_notch_mismatch, open in signoff/pending with three attempts in
+runs/short_notch_mismatch/). The crossings outside the locked corners are in runs/crossings.md, and the
+check of the average's preset against a long run is in runs/average_preset.md.
+
+After a 10 us supply ramp with the carrier present from the start, dout stays low from the ramp's end at
+every corner and at 0.5 and 0.7 V peak, and a 3 us notch at 1.1 ms gives one pulse of 2.61 to 3.26 us
+(row ramp_stray, whole macro extracted). Until the follower's mirror has charged, 0.18 to 0.43 ms after
+the ramp in the trial runs, the averaging filter holds the average at the envelope, so a notch in that
+time gives no pulse. Ramps of 100 us and 1 ms at tt gave no stray time either (runs/supply_ramp.md).
 
 The Python model (regenslicer/model.py) takes its parameters from block runs that its command bench makes
 at each corner, and its 3 us notch agrees with the transistors within the figures of model_agreement
